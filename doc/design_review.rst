@@ -1,0 +1,203 @@
+Design review
+=============
+
+Gusla's op-amp is a two-stage Miller amplifier with a nulling resistor, a
+class-AB output stage driven through a floating current source, and a
+constant-gm bias generator, all drawn from the library's primitives. This page
+is the project's own review table for it. It takes each finding of the design
+review of the plan and each case of the second review of the plan, and tells
+you the fix or the reason there is none, the test or run that covers it, and
+whether that test exists yet or which release brings it.
+
+Releases follow the plan (Gusla architecture, section Release order). Release
+0.1 brings the primitives, 0.2 the sizing and the benches on the schematic,
+0.3 the layout and extraction, and 0.4 the bias generator and the hand-over
+views. Release 0.1 is being started. The MOS finger device and the guard rings
+exist. The rest of the primitives (pair, mirror, MIM array and resistor array),
+the sizing, the benches and the op-amp itself are not built yet. Every row that
+is not met or not built is listed in ``signoff/pending``, which CI prints on
+every run.
+
+Findings of the design review
+-----------------------------
+
+A limit named below is the specification's. Corner names are those of the
+sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
+``ff_cold_high_rc`` is the ff -40 C crossing with high passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+     - Status
+   * - 1
+     - With a quasi-floating gate on M7, a quarter-width M6 leaves M7 about
+       45 % of the output gm. Phase margin stays at 65 deg or more, above the
+       60 deg limit, so the planted fault cannot fail.
+     - high
+     - The output stage uses a floating current source between the output
+       gates. M6 then sits inside the translinear loop, so a quarter-width M6
+       cuts the quiescent current and Gm2 about fourfold. The fault patches the
+       committed device sizes, so netlist and layout change together.
+     - Fault ``m6_quarter_width`` against ``spec:phase_margin``, on the
+       schematic and on the extracted layout.
+     - Not built. The schematic run comes with 0.2, the extracted run
+       with 0.3.
+   * - 2
+     - At the slowest corner the MIM is 1.136 of typical and gm1 falls to 0.75
+       to 0.84 of typical, so a GBW of 6.7 MHz at tt drops to 4.8 to 4.9 MHz,
+       below the 5 MHz limit. A 10 MHz ceiling left the typical value a window
+       of only 6.84 to 7.34 MHz.
+     - high
+     - gm1/(2 pi Cc) is 7.5 MHz at tt. The sizing reads ``sw_cap_mim_ca`` and
+       ``sw_cap_mim_dw`` from the kit, the input pair runs at the bias core's
+       inversion level, and the GBW ceiling is 15 MHz.
+     - Sizing test on the kit's MIM parameters. Loop bench at ``ss_hot``,
+       ``ss_cold`` and ``ff_cold``.
+     - Not built. Both come with 0.2, and the loop bench runs on the
+       extracted layout from 0.3.
+   * - 3
+     - With 6.1 uA of tail current at ss -40 C, less the charge of the tail
+       node's 40 to 60 fF, rising slew was 5.0 V/us. At the ff -40 C
+       high-passive crossing, where the bias current is 0.51 of typical, it
+       was 4.7 V/us. The limit is 5 V/us.
+     - high
+     - I5 is 12 uA at a Cc of 1.0 pF, and the 1.5 pF option is dropped.
+     - Step bench at ``ss_cold``. ``make crossings`` at ``ff_cold_high_rc``.
+     - Not built. The schematic runs come with 0.2, the extracted runs with
+       0.3. The crossing's margin is thin, see case 2 of the second review.
+   * - 4
+     - At the ss 125 C low-passive crossing the bias current is 2.09 times
+       typical. A 34 uA budget then reaches 71 uA, and the 1.5 pF option
+       82 uA, against the 80 uA limit.
+     - high
+     - The typical total stays at about 35 uA, which gives 64 uA at ff 125 C
+       and 73 uA at that crossing.
+     - Supply bench at ``ff_hot``. ``make crossings`` at ``ss_hot_low_rc``.
+     - Not built. The schematic runs come with 0.2, the extracted runs with
+       0.3.
+   * - 5
+     - A miss at a crossing, or a planted fault that is built but not caught,
+       had no row to be listed under. The locked list of open rows held none,
+       and the project may add only ``tool:`` rows to it.
+     - high
+     - The crossings are their own configuration ``opamp_crossings`` with
+       locked limits. The locked list holds a row for every crossing row and
+       for each named fault.
+     - The lock check of ``signoff run signoff/primitives.toml``.
+       ``make crossings``.
+     - Covered now. The lock check passes, and every row of
+       ``signoff/pending`` is on the locked list or starts with ``tool:``.
+       ``make crossings`` comes with 0.2.
+   * - 6
+     - With a quasi-floating gate, about 1.1 pC must reach the coupling
+       capacitor through a resistor that carries about 20 nA. The output then
+       needs 50 to 100 us against the 100 us limit.
+     - medium
+     - The quasi-floating gate is dropped (fix 1).
+     - Power-up bench, both ramps, at ``ss_cold`` and ``ff_hot``.
+     - Not built. Comes with 0.2, with the rule of case 1 of the second
+       review.
+   * - 7
+     - A hot PMOS at L 2 um loses gain through drain-to-body current that
+       ``@m[gds]`` does not show. Its gm/gds is 48 to 75 at ff 125 C, which
+       leaves 72 dB of DC gain and 59.8 dB at the low end of the swing.
+     - medium
+     - gds in the gm/ID tables is the derivative of the drain terminal's
+       current, and PMOS gain devices use L of 1 um, or 3 um and above.
+     - Table point of pfet 20/2 at ff 125 C against the terminal-current
+       derivative. Loop and swing benches at ``ff_hot``.
+     - Not built. The table check and the schematic runs come with 0.2, the
+       extracted runs with 0.3.
+   * - 8
+     - The kit gives pfet_g5v0d10v5 a VT mismatch of about 12 mV um, so a pair
+       of 3.5/1 to 10/2 has 5 to 9 mV of offset sigma against the 2 mV
+       stretch row.
+     - low
+     - The pair gets about 110 um2 of gate area. The area is set after I5,
+       because it loads the tail node and lowers the mirror pole.
+     - Offset bench with 40 samples in CI. ``make mc`` with 300 samples.
+     - Not built. The offset bench comes with 0.2. The plan names no release
+       for ``make mc``.
+   * - 9
+     - The thermal noise floor at a gm1 of 47 uS is about 37 nV per root
+       hertz. The 15 nV stretch row needs gm1 near 265 uS and more than 55 uA
+       of tail current.
+     - low
+     - None within the current budget. The stretch row stays printed as unmet,
+       and the datasheet gives the measured noise.
+     - Noise bench at tt.
+     - Not built. The bench comes with 0.2, the datasheet with 0.4.
+   * - 10
+     - The shared Rz and Rb array needs about 20 strips, more than the sweep's
+       largest array of 12 units. The op-amp's CI work takes 35 to 45 minutes
+       run one after another, not 15.
+     - low
+     - The sweep goes to 24 units, and independent configurations run side by
+       side.
+     - Primitive sweep in CI. CI wall time on 2 cores.
+     - Resistor arrays of up to 24 units come with the resistor primitive in
+       0.1, not built yet. The wall time is checked on every CI run.
+
+Cases of the second review
+--------------------------
+
+The second review of the plan found two cases by reading the plan and the
+specification, and nothing was simulated. Each rule below will be carried in
+the description of the part it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 16 22 12 10
+
+   * - #
+     - Case
+     - Where it bears
+     - What the project does
+     - Covered by
+     - Status
+   * - 1
+     - The power-up bench can pass an op-amp whose bias never starts. The
+       benches hold the input at half the supply, so the gain-of-30 network
+       returns to half the supply and the output's operating point is that
+       same voltage. If the beta multiplier stays at zero current, M5, M6 and
+       M7 are off, and the feedback network pulls the output to half the
+       supply within microseconds. With a systematic offset below 0.67 mV
+       (20 mV / 30), ``settle_us`` passes. The other benches start from a DC
+       solution, which can be the conducting one, so they pass too. The
+       specification's power_up row foresees only a latch at a rail. The case
+       holds for the plan as written, checked by reading the plan and not by
+       simulation, since nothing of the op-amp is built.
+     - The plan (Gusla architecture, sections Benches and the specification
+       and Risks that the design must close), and the specification's
+       power_up row.
+     - The power-up bench sets the input 20 mV away from the feedback
+       network's reference, so the expected operating point lies 0.6 V from
+       where a dead amplifier rests. It requires the output to stay inside the
+       settling band until the run ends.
+     - Power-up bench, both ramps. Carried on the pending row
+       ``opamp:spec:power_up/schematic``.
+     - Not built yet.
+   * - 2
+     - A change after release 0.3 can break a binding crossing row unseen.
+       ``make crossings`` runs once on the schematic at 0.2 and once on the
+       extracted layout at 0.3, and CI never runs it. Rising slew at the ff
+       -40 C high-passive crossing is 0.51 x 12 uA / 1.186 pF = 5.2 V/us,
+       with Cc at 1.136 pF plus 0.05 pF on the tail node. CI's weakest corner,
+       ss -40 C, gives 0.59 x 12 uA / 1.186 pF = 6.0 V/us. If work on the
+       bias generator in 0.4 lowers its current by 5 %, the crossing falls to
+       4.9 V/us and misses the 5 V/us limit, while CI shows 5.7 V/us and
+       passes. The case holds for the plan as written, checked by reading the
+       plan and not by simulation, since nothing of the op-amp is built.
+     - The plan (Gusla architecture, sections Sign-off and Release order),
+       ``opamp_crossings`` and release 0.4.
+     - ``make crossings`` passes on the extracted layout of the exact commit
+       being released, for every release from 0.3 on.
+     - ``make crossings`` on the extracted layout. Carried on the pending row
+       ``gusla:run:crossings``.
+     - Not built yet.

@@ -1,0 +1,246 @@
+# Primitive base and drawing helpers
+
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from gusla import tech
+
+
+def number_text(value):
+    """Write a size in um for a cell name, with p for the decimal point."""
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
+
+
+def require(field, value, allowed, low=None, high=None):
+    """Raise ValueError naming the field, its value and the allowed range."""
+    if low is not None and value < low - 1e-9:
+        raise ValueError(f"{field} = {value!r} is out of range: allowed {allowed}")
+    if high is not None and value > high + 1e-9:
+        raise ValueError(f"{field} = {value!r} is out of range: allowed {allowed}")
+
+
+def require_number(field, value, allowed):
+    """Reject a value that is not a plain number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{field} = {value!r} is not a number: allowed {allowed}")
+
+
+def require_on_grid(field, value, allowed):
+    """Reject a size off the 5 nm drawing grid."""
+    if abs(tech.snap(value) - value) > 1e-9:
+        raise ValueError(f"{field} = {value!r} is off the {tech.GRID} um grid: allowed {allowed}")
+
+
+@dataclass(frozen=True)
+class Box:
+    """Rectangle in um, lower left and upper right."""
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def union(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+
+def cut_positions(low, high, size, space):
+    """Place as many cuts as fit between low and high, centred, and return their lower edges."""
+    span = high - low
+    if span < size - 1e-9:
+        return []
+    count = int((span - size) / (size + space) + 1e-9) + 1
+    used = count * size + (count - 1) * space
+    start = tech.snap(low + (span - used) / 2)
+    return [round(start + index * (size + space), 3) for index in range(count)]
+
+
+class Drawing:
+    """Rectangles by layer, pins and labels of one cell, in um."""
+
+    def __init__(self):
+        self.shapes = {}
+        self.pins = []
+
+    def add(self, layer, box):
+        """Add one rectangle, snapped to the grid."""
+        snapped = Box(tech.snap(box.left), tech.snap(box.bottom), tech.snap(box.right), tech.snap(box.top))
+        if snapped.width <= 0 or snapped.height <= 0:
+            raise ValueError(f"empty rectangle on layer {layer}: {box}")
+        self.shapes.setdefault(layer, []).append(snapped)
+        return snapped
+
+    def cuts(self, layer, box, size, space):
+        """Fill a box with a centred array of square cuts."""
+        placed = []
+        for y in cut_positions(box.bottom, box.top, size, space):
+            for x in cut_positions(box.left, box.right, size, space):
+                placed.append(self.add(layer, Box(x, y, x + size, y + size)))
+        return placed
+
+    def pin(self, port, box, layer=tech.MET1):
+        """Mark a metal rectangle as a port."""
+        self.add(layer, box)
+        self.pins.append((port, layer, Box(tech.snap(box.left), tech.snap(box.bottom),
+                                           tech.snap(box.right), tech.snap(box.top))))
+
+    def extent(self, layers=None):
+        """Bounding box of the given layers, or of all."""
+        boxes = [box for layer, found in self.shapes.items()
+                 if layers is None or layer in layers for box in found]
+        if not boxes:
+            raise ValueError("nothing drawn")
+        total = boxes[0]
+        for box in boxes[1:]:
+            total = total.union(box)
+        return total
+
+    def merge(self, other):
+        """Copy another drawing's shapes and pins into this one."""
+        for layer, boxes in other.shapes.items():
+            self.shapes.setdefault(layer, []).extend(boxes)
+        self.pins.extend(other.pins)
+
+    def moved(self, dx, dy):
+        """Return a copy shifted by dx, dy."""
+        shifted = Drawing()
+        for layer, boxes in self.shapes.items():
+            shifted.shapes[layer] = [box.moved(dx, dy) for box in boxes]
+        shifted.pins = [(port, layer, box.moved(dx, dy)) for port, layer, box in self.pins]
+        return shifted
+
+
+def label_layers(layer):
+    """Return the pin and label purposes of a metal layer."""
+    return {tech.MET1: (tech.MET1_PIN, tech.MET1_LABEL)}[layer]
+
+
+LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2"}
+
+
+@dataclass(frozen=True)
+class Primitive:
+    """One layout primitive: a single description writes its SPICE, GDS and LEF views."""
+
+    @property
+    def name(self):
+        raise NotImplementedError
+
+    @property
+    def ports(self):
+        raise NotImplementedError
+
+    def drawing(self):
+        """Return the cell's shapes with its lower left corner at the origin."""
+        raise NotImplementedError
+
+    def devices(self):
+        """Return the kit devices as (instance, nets, device, parameters) lines of the subcircuit."""
+        raise NotImplementedError
+
+    def spice(self):
+        """Return the subcircuit of kit devices."""
+        lines = [f"* {self.name}: written by gusla from its {type(self).__name__} description",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        for instance, nets, device, parameters in self.devices():
+            values = " ".join(f"{key}={value}" for key, value in parameters)
+            lines.append(f"{instance} {' '.join(nets)} {device} {values}".rstrip())
+        lines.append(".ends")
+        return "\n".join(lines) + "\n"
+
+    def draw(self, layout):
+        """Draw the cell into a klayout.db layout and return it."""
+        cell = layout.create_cell(self.name)
+        drawing = self.drawing()
+        scale = 1 / layout.dbu
+        for (layer, datatype), boxes in sorted(drawing.shapes.items()):
+            index = layout.layer(layer, datatype)
+            region = kdb.Region()
+            for box in boxes:
+                region.insert(kdb.Box(round(box.left * scale), round(box.bottom * scale),
+                                      round(box.right * scale), round(box.top * scale)))
+            region.merge()
+            cell.shapes(index).insert(region)
+        for port, layer, box in drawing.pins:
+            pin_layer, text_layer = label_layers(layer)
+            shape = kdb.Box(round(box.left * scale), round(box.bottom * scale),
+                            round(box.right * scale), round(box.top * scale))
+            cell.shapes(layout.layer(*pin_layer)).insert(shape)
+            centre = shape.center()
+            cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))
+        return cell
+
+    def gds(self):
+        """Return the GDS bytes of the cell, without time stamps."""
+        layout = kdb.Layout()
+        layout.dbu = tech.DBU
+        self.draw(layout)
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        options.gds2_libname = "gusla"
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / f"{self.name}.gds"
+            layout.write(str(path), options)
+            return path.read_bytes()
+
+    def lef(self):
+        """Return the LEF abstract: the outline, met1 pins and every li1 and met1 shape."""
+        drawing = self.drawing()
+        outline = drawing.extent()
+        lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+                 f"MACRO {self.name}",
+                 "  CLASS BLOCK ;",
+                 f"  FOREIGN {self.name} 0 0 ;",
+                 "  ORIGIN 0 0 ;",
+                 f"  SIZE {outline.width:.3f} BY {outline.height:.3f} ;"]
+        pinned = set()
+        for port in self.ports:
+            lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
+            for name, layer, box in drawing.pins:
+                if name != port:
+                    continue
+                pinned.add((layer, box))
+                lines += [f"      LAYER {LEF_LAYERS[layer]} ;",
+                          f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"]
+            lines += ["    END", f"  END {port}"]
+        lines.append("  OBS")
+        for layer in (tech.LI1, tech.MET1):
+            boxes = [box for box in drawing.shapes.get(layer, []) if (layer, box) not in pinned]
+            if not boxes:
+                continue
+            lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
+            for box in sorted(boxes, key=lambda found: (found.bottom, found.left, found.top, found.right)):
+                lines.append(f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;")
+        lines += ["  END", f"END {self.name}", "", "END LIBRARY"]
+        return "\n".join(lines) + "\n"
+
+    def write(self, build):
+        """Write the SPICE, GDS and LEF views under a build folder."""
+        build = Path(build)
+        views = {build / "spice" / f"{self.name}.spice": self.spice().encode(),
+                 build / "gds" / f"{self.name}.gds": self.gds(),
+                 build / "lef" / f"{self.name}.lef": self.lef().encode()}
+        for path, content in views.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_bytes(content)
+        return list(views)

@@ -1,0 +1,82 @@
+# Primitive sweep reader
+
+import re
+import tomllib
+from pathlib import Path
+
+from gusla.primitives.guardring import GuardRing
+from gusla.primitives.mos import Mos
+
+KINDS = {
+    "mos": (Mos, ("type", "w", "l", "fingers")),
+    "guard_ring": (GuardRing, ("type", "inner_width", "inner_height")),
+}
+
+
+class SweepError(Exception):
+    """A sweep file that can't be read, with its file and line."""
+
+
+def table_lines(text):
+    """Return the line number of each [[kind]] header, in order, by kind."""
+    lines = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        found = re.match(r"\s*\[\[\s*([A-Za-z_]+)\s*\]\]", line)
+        if found:
+            lines.setdefault(found.group(1), []).append(number)
+    return lines
+
+
+def read_sweep(path):
+    """Read a sweep file and return its primitives in file order.
+
+    Raises SweepError naming the file and line for a missing file, bad TOML, an unknown
+    table or key, or a size that the primitive refuses.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: can't read the sweep: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        where = re.search(r"\(at line (\d+), column \d+\)", str(error))
+        line = f":{where.group(1)}" if where else ""
+        raise SweepError(f"{path}{line}: not valid TOML: {error}") from None
+
+    # Check every table and key before building any cell
+    headers = table_lines(text)
+    found = []
+    for kind, entries in data.items():
+        if kind not in KINDS:
+            line = headers.get(kind, [1])[0]
+            raise SweepError(f"{path}:{line}: unknown table [[{kind}]]: allowed {', '.join(KINDS)}")
+        if not isinstance(entries, list):
+            line = next((number for number, text_line in enumerate(text.splitlines(), 1)
+                         if text_line.strip().startswith(kind)), 1)
+            raise SweepError(f"{path}:{line}: {kind} must be a list of tables, written [[{kind}]]")
+        cls, fields = KINDS[kind]
+        for index, entry in enumerate(entries):
+            line = headers[kind][index]
+            unknown = sorted(set(entry) - set(fields))
+            missing = [field for field in fields if field not in entry and field != "fingers"]
+            if unknown:
+                raise SweepError(f"{path}:{line}: unknown key {unknown[0]!r} in [[{kind}]]: "
+                                 f"allowed {', '.join(fields)}")
+            if missing:
+                raise SweepError(f"{path}:{line}: [[{kind}]] lacks {missing[0]!r}")
+            try:
+                found.append((line, cls(**entry)))
+            except ValueError as error:
+                raise SweepError(f"{path}:{line}: {error}") from None
+    if not found:
+        raise SweepError(f"{path}: the sweep lists no cell")
+
+    # Refuse two entries that make the same cell
+    seen = {}
+    for line, primitive in sorted(found, key=lambda item: item[0]):
+        if primitive.name in seen:
+            raise SweepError(f"{path}:{line}: {primitive.name} is listed again (first at line {seen[primitive.name]})")
+        seen[primitive.name] = line
+    return [primitive for _, primitive in sorted(found, key=lambda item: item[0])]

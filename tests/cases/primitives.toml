@@ -1,0 +1,155 @@
+# Primitive sweep
+# Every cell here is built by `gusla build` and checked by `signoff run signoff/primitives.toml`.
+# Sizes are in um.  Each MOS type runs at the smallest legal w and l, at L 1 and 3 um,
+# at 1, 2, 5 and 8 fingers, and wide at w 5 and 10 um.  Rings are the smallest, a middle
+# and a large inner size of each type.
+
+[[mos]]
+type = "nfet"
+w = 0.42
+l = 0.5
+fingers = 1
+
+[[mos]]
+type = "nfet"
+w = 0.42
+l = 0.5
+fingers = 2
+
+[[mos]]
+type = "nfet"
+w = 0.42
+l = 0.5
+fingers = 5
+
+[[mos]]
+type = "nfet"
+w = 0.42
+l = 0.5
+fingers = 8
+
+[[mos]]
+type = "nfet"
+w = 1
+l = 1
+fingers = 1
+
+[[mos]]
+type = "nfet"
+w = 1
+l = 1
+fingers = 2
+
+[[mos]]
+type = "nfet"
+w = 2
+l = 3
+fingers = 5
+
+[[mos]]
+type = "nfet"
+w = 2
+l = 3
+fingers = 8
+
+[[mos]]
+type = "nfet"
+w = 5
+l = 1
+fingers = 8
+
+[[mos]]
+type = "nfet"
+w = 10
+l = 3
+fingers = 1
+
+[[mos]]
+type = "pfet"
+w = 0.42
+l = 0.5
+fingers = 1
+
+[[mos]]
+type = "pfet"
+w = 0.42
+l = 0.5
+fingers = 2
+
+[[mos]]
+type = "pfet"
+w = 0.42
+l = 0.5
+fingers = 5
+
+[[mos]]
+type = "pfet"
+w = 0.42
+l = 0.5
+fingers = 8
+
+[[mos]]
+type = "pfet"
+w = 1
+l = 1
+fingers = 1
+
+[[mos]]
+type = "pfet"
+w = 1
+l = 1
+fingers = 2
+
+[[mos]]
+type = "pfet"
+w = 2
+l = 3
+fingers = 5
+
+[[mos]]
+type = "pfet"
+w = 2
+l = 3
+fingers = 8
+
+[[mos]]
+type = "pfet"
+w = 5
+l = 1
+fingers = 8
+
+[[mos]]
+type = "pfet"
+w = 10
+l = 3
+fingers = 1
+
+[[guard_ring]]
+type = "ptap"
+inner_width = 1
+inner_height = 1
+
+[[guard_ring]]
+type = "ptap"
+inner_width = 5
+inner_height = 3
+
+[[guard_ring]]
+type = "ptap"
+inner_width = 20
+inner_height = 10
+
+[[guard_ring]]
+type = "ntap"
+inner_width = 1
+inner_height = 1
+
+[[guard_ring]]
+type = "ntap"
+inner_width = 5
+inner_height = 3
+
+[[guard_ring]]
+type = "ntap"
+inner_width = 20
+inner_height = 10
