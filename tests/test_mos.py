@@ -36,9 +36,10 @@ def test_smallest_legal_size_is_accepted():
 
 def test_latchup_distance_is_refused():
     print("refusing a device too wide for the ring's latch-up reach")
-    with pytest.raises(ValueError, match=r"^w = 30.*allowed at most 15.0 um"):
-        Mos("nfet", 30, 10, 4)
-    assert Mos("nfet", 29, 10, 4).name == "nfet_w29_l10_f4"
+    with pytest.raises(ValueError, match=r"^w = 27.5 .* 14.12 um from the ring: allowed at most 14.0 um"):
+        Mos("nfet", 27.5, 10, 4)
+    assert Mos("nfet", 27.25, 10, 4).name == "nfet_w27p25_l10_f4"
+    assert Mos("pfet", 100, 0.5, 2).name == "pfet_w100_l0p5_f2"
 
 
 def test_refused_size_writes_nothing(tmp_path, capsys):

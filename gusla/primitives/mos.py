@@ -17,8 +17,10 @@ GATE_PAD_WIDTH = 0.41
 # Space the ring from the diffusion by the tap rule and the hvntm rules
 TAP_CLEARANCE = max(tech.rule("hvdifftap.15b"), tech.rule("hvntm.3") + tech.rule("hvntm.6a"))
 
-# Keep every diffusion point within the latch-up distance of the ring
-LATCHUP_DISTANCE = 15.0
+# Keep every diffusion point within 14 um of the ring.  The latch-up rule allows 15 um from
+# a tap contact, but Magic's check failed a 28 um wide row and passed 27.5 um, so the
+# limit keeps a margin.
+LATCHUP_DISTANCE = 14.0
 
 
 @dataclass(frozen=True)

@@ -1,8 +1,9 @@
 # Primitive sweep
 # Every cell here is built by `gusla build` and checked by `signoff run signoff/primitives.toml`.
 # Sizes are in um.  Each MOS type runs at the smallest legal w and l, at L 1 and 3 um,
-# at 1, 2, 5 and 8 fingers, and wide at w 5 and 10 um.  Rings are the smallest, a middle
-# and a large inner size of each type.
+# at 1, 2, 5 and 8 fingers, wide at w 5 and 10 um, and at one of the largest sizes that
+# the latch-up reach of its ring allows.  Rings are the smallest, a middle and a large
+# inner size of each type.
 
 [[mos]]
 type = "nfet"
@@ -65,6 +66,12 @@ l = 3
 fingers = 1
 
 [[mos]]
+type = "nfet"
+w = 100
+l = 0.5
+fingers = 2
+
+[[mos]]
 type = "pfet"
 w = 0.42
 l = 0.5
@@ -123,6 +130,12 @@ type = "pfet"
 w = 10
 l = 3
 fingers = 1
+
+[[mos]]
+type = "pfet"
+w = 27.25
+l = 10
+fingers = 4
 
 [[guard_ring]]
 type = "ptap"
