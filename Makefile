@@ -1,0 +1,34 @@
+# Gusla build and tests
+
+PYTHON := .venv/bin/python
+
+.PHONY: all test clean
+
+# Delete a target whose recipe fails, so that a failed pip install is run again next time.
+.DELETE_ON_ERROR:
+
+# Build every view from source
+all: $(PYTHON)
+	$(PYTHON) -m gusla.cli build
+
+# Run the tests and the sign-off
+# Keep going after a pytest failure, so that every run shows the sign-off and the pending list.
+test: all
+	@status=0; \
+	echo "=== Running pytest"; \
+	$(PYTHON) -m pytest -v || status=1; \
+	echo "=== Running signoff run signoff/primitives.toml"; \
+	signoff run signoff/primitives.toml || status=1; \
+	echo "=== Pending list (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Remove the generated views
+clean:
+	rm -rf build
+
+# Create the virtual environment
+# Copy the interpreter instead of linking it, because make would otherwise read the base interpreter's time stamp, which is older than pyproject.toml.
+$(PYTHON): pyproject.toml
+	python3 -m venv --clear --copies .venv
+	.venv/bin/pip install -e .
