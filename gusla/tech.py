@@ -1,5 +1,7 @@
 # SKY130A layers and rules
 
+import math
+
 # Layers as (GDS layer, datatype)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -31,53 +33,29 @@ GRID = 0.005
 
 # Design rules in um, named as in the SKY130 periphery rules
 RULES = {
-    "difftap.1": 0.15,      # diff or tap width
-    "difftap.3": 0.27,      # diff or tap spacing
-    "hvdifftap.14": 0.29,   # diff width inside hvi
-    "hvdifftap.15a": 0.30,  # diff spacing inside hvi
     "hvdifftap.15b": 0.37,  # n+ diff to p+ tap inside hvi
-    "hvdifftap.17": 0.33,   # hv nwell enclosure of p+ diff
-    "hvdifftap.18": 0.43,   # n+ diff to hv nwell
     "hvdifftap.19": 0.33,   # hv nwell enclosure of n+ tap
     "hvdifftap.22": 0.18,   # hvi enclosure of diff or tap
     "hvpoly.13": 0.50,      # gate length inside hvi
-    "poly.1a": 0.15,        # poly width
-    "poly.2": 0.21,         # poly spacing
-    "poly.4": 0.075,        # field poly to diff
-    "poly.7": 0.25,         # diff extension beyond gate
     "poly.8": 0.13,         # poly extension beyond diff
+    "hv.poly.2": 0.30,      # thick-oxide field poly to diff
     "hv.poly.6a": 0.16,     # poly extension beyond a thick-oxide gate
     "licon.1": 0.17,        # contact size
     "licon.2": 0.17,        # contact spacing
-    "licon.5a": 0.04,       # diff enclosure of contact
     "licon.5c": 0.06,       # diff enclosure of contact on two opposite sides
     "licon.7": 0.12,        # tap enclosure of contact on two opposite sides
     "licon.8": 0.05,        # poly enclosure of contact
     "licon.8a": 0.08,       # poly enclosure of contact on two opposite sides
     "licon.11": 0.055,      # diff contact to gate
-    "licon.14": 0.19,       # poly contact to diff
-    "licon.14p": 0.235,     # poly contact to p+ diff, as Magic's rules check it
     "licon.15": 0.10,       # npc enclosure of poly contact
-    "npc.1": 0.27,          # npc width
-    "nsd.1": 0.38,          # implant width
-    "nsd.2": 0.38,          # implant spacing
     "nsd.5a": 0.125,        # implant enclosure of diff or tap
-    "li.1": 0.17,           # li1 width
     "li.3": 0.17,           # li1 spacing
     "li.5": 0.08,           # li1 enclosure of contact on two opposite sides
-    "li.6": 0.0561,         # li1 area
     "ct.1": 0.17,           # mcon size
     "ct.2": 0.19,           # mcon spacing
-    "m1.1": 0.14,           # met1 width
     "m1.2": 0.14,           # met1 spacing
     "m1.4": 0.03,           # met1 enclosure of mcon
     "m1.5": 0.06,           # met1 enclosure of mcon on two opposite sides
-    "m1.6": 0.083,          # met1 area
-    "nwell.1": 0.84,        # nwell width
-    "nwell.2a": 1.27,       # nwell spacing
-    "hvi.1": 0.60,          # hvi width
-    "hvi.2a": 0.70,         # hvi spacing
-    "hvntm.1": 0.70,        # hvntm width
     "hvntm.3": 0.185,       # hvntm enclosure of n+ diff inside hvi
     "hvntm.6a": 0.185,      # hvntm to p+ tap
 }
@@ -85,7 +63,7 @@ RULES = {
 # Device limits of the kit's g5v0d10v5 models (um)
 MOS_MIN_W = 0.42
 MOS_MAX_W = 100.0
-MOS_MIN_L = 0.50
+MOS_MIN_L = RULES["hvpoly.13"]
 MOS_MAX_L = 100.0
 MOS_MAX_FINGERS = 64
 
@@ -101,9 +79,10 @@ def snap(value):
 
 
 def snap_up(value):
-    """Round a length in um up to the drawing grid."""
-    steps = value / GRID
-    whole = int(steps)
-    if steps - whole > 1e-6:
-        whole += 1
-    return round(whole * GRID, 3)
+    """Round a coordinate in um up to the drawing grid."""
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+
+
+def snap_down(value):
+    """Round a coordinate in um down to the drawing grid."""
+    return round(math.floor(value / GRID + 1e-6) * GRID, 3)

@@ -9,7 +9,7 @@ from gusla.primitives.guardring import ring_drawing
 MOS_TYPES = tuple(tech.MOS_DEVICES)
 
 # Set the gate strap clear of the diffusion by the thick-oxide field poly spacing
-GATE_STRAP_GAP = 0.30
+GATE_STRAP_GAP = tech.rule("hv.poly.2")
 STRAP_WIDTH = tech.rule("ct.1") + 2 * tech.rule("m1.4")
 BUS_WIDTH = 0.34
 GATE_PAD_WIDTH = 0.41
@@ -88,29 +88,26 @@ class Mos(Primitive):
         return lines
 
     def columns(self):
-        """Return the x centre of each source and drain column and its net, left to right."""
+        """Return the source and drain columns as (x centre, net), and the inner and outer diffusion lengths."""
         contact = tech.rule("licon.1")
-        gate_gap = tech.rule("licon.11")
-        inner = contact + 2 * gate_gap
-        outer = gate_gap + contact + tech.rule("licon.5c")
-        centres = []
-        x = outer - gate_gap - contact / 2
-        for index in range(self.fingers + 1):
-            centres.append((round(x, 3), "S" if index % 2 == 0 else "D"))
-            x += (contact / 2 + gate_gap + self.l + gate_gap + contact / 2) if index < self.fingers else 0
+        inner = contact + 2 * tech.rule("licon.11")
+        outer = tech.rule("licon.11") + contact + tech.rule("licon.5c")
+        first = tech.rule("licon.5c") + contact / 2
+        pitch = self.l + inner
+        centres = [(round(first + index * pitch, 3), "S" if index % 2 == 0 else "D")
+                   for index in range(self.fingers + 1)]
         return centres, inner, outer
 
     def device_drawing(self):
         """Draw the transistor row without its ring, diffusion from x 0 and y 0."""
         drawing = Drawing()
         contact = tech.rule("licon.1")
-        gate_gap = tech.rule("licon.11")
         centres, inner, outer = self.columns()
         length = 2 * outer + self.fingers * self.l + (self.fingers - 1) * inner
         diff = drawing.add(tech.DIFF, Box(0, 0, length, self.w))
 
         # Draw the gates and the poly strap above the row
-        poly_end = max(tech.rule("poly.8"), tech.rule("hv.poly.6a")) + 0.04
+        poly_end = max(tech.rule("poly.8"), tech.rule("hv.poly.6a"))
         strap_bottom = self.w + GATE_STRAP_GAP
         strap_top = strap_bottom + contact + 2 * tech.rule("licon.8a")
         gates = []
@@ -160,11 +157,11 @@ class Mos(Primitive):
         drawing.pin("D", drain_bus)
         for centre, net, bottom, top in straps:
             if net == "S":
-                drawing.add(tech.MET1, Box(centre - STRAP_WIDTH / 2, source_bus.top - 0.01,
+                drawing.add(tech.MET1, Box(centre - STRAP_WIDTH / 2, source_bus.top,
                                            centre + STRAP_WIDTH / 2, top))
             else:
                 drawing.add(tech.MET1, Box(centre - STRAP_WIDTH / 2, bottom,
-                                           centre + STRAP_WIDTH / 2, drain_bus.bottom + 0.01))
+                                           centre + STRAP_WIDTH / 2, drain_bus.bottom))
 
         # Cover the diffusion with its implant, and the nfet with hvntm
         implant = tech.PSDM if self.type == "pfet" else tech.NSDM
@@ -183,8 +180,8 @@ class Mos(Primitive):
         for layer, clearance in clearances.items():
             grown = drawing.extent([layer]).grown(clearance)
             inner = grown if inner is None else inner.union(grown)
-        inner = Box(tech.snap(inner.left - 0.0025), tech.snap(inner.bottom - 0.0025),
-                    tech.snap(inner.right + 0.0025), tech.snap(inner.top + 0.0025))
+        inner = Box(tech.snap_down(inner.left), tech.snap_down(inner.bottom),
+                    tech.snap_up(inner.right), tech.snap_up(inner.top))
 
         kind = "ptap" if self.type == "nfet" else "ntap"
         drawing.merge(ring_drawing(kind, inner, "B"))
