@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test clean
+.PHONY: all test pictures clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -22,6 +22,10 @@ test: all
 	echo "=== Pending list (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Draw a picture of every cell
+pictures: all
+	$(PYTHON) -m gusla.cli pictures
 
 # Remove the generated views
 clean:

@@ -52,6 +52,25 @@ def build(arguments):
     return 0
 
 
+def pictures(arguments):
+    """Draw a PNG of every built cell of the sweep."""
+    from gusla.picture import write_picture
+    try:
+        cells = read_sweep(arguments.cases)
+    except SweepError as error:
+        print(f"gusla pictures: {error}", file=sys.stderr)
+        return 2
+    folder = Path(arguments.build)
+    for number, cell in enumerate(cells, start=1):
+        try:
+            png = write_picture(folder / "gds" / f"{cell.name}.gds", folder / "pictures" / f"{cell.name}.png")
+        except FileNotFoundError as error:
+            print(f"gusla pictures: {error}. Run gusla build first.", file=sys.stderr)
+            return 2
+        print(f"[{number}/{len(cells)}] {png}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -60,6 +79,10 @@ def main(argv=None):
     builder.add_argument("--build", default="build", help="output folder (default build)")
     builder.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration to write (default {DEFAULT_CONFIG})")
     builder.set_defaults(handler=build)
+    painter = commands.add_parser("pictures", help="draw a PNG of every built cell into build/pictures/")
+    painter.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
+    painter.add_argument("--build", default="build", help="folder that gusla build wrote (default build)")
+    painter.set_defaults(handler=pictures)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

@@ -54,4 +54,6 @@ Sizes are in um.
 | Layout | build/gds/NAME.gds |
 | Abstract | build/lef/NAME.lef |
 
+`make pictures` draws a PNG of every cell into build/pictures, in the kit's KLayout colours. The drawing of each primitive is described in doc/primitives.rst.
+
 The cells that are built and signed off are the sweep in `tests/cases/primitives.toml`. To add a cell, add it to the sweep. `gusla build` generates `signoff/primitives.toml` from the sweep, so you never edit that file by hand. `make clean` removes build/.
