@@ -142,7 +142,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        side.
      - Primitive sweep in CI. CI wall time on 2 cores.
      - Resistor arrays of up to 24 units come with the resistor primitive in
-       0.1, not built yet. The wall time is checked on every CI run.
+       0.1, not built yet. CI's wall time on 2 cores is measured once the
+       op-amp's runs come with 0.2. The primitive sweep alone took about 30 s
+       of ``.ci/run`` on this machine's 8 cores.
 
 Cases of the second review
 --------------------------

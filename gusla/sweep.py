@@ -27,6 +27,14 @@ def table_lines(text):
     return lines
 
 
+def key_line(text, kind):
+    """Return the first line that names a table or key, or 1."""
+    for number, line in enumerate(text.splitlines(), start=1):
+        if re.match(rf"\s*(\[\[\s*)?{re.escape(kind)}\b", line):
+            return number
+    return 1
+
+
 def read_sweep(path):
     """Read a sweep file and return its primitives in file order.
 
@@ -49,16 +57,13 @@ def read_sweep(path):
     headers = table_lines(text)
     found = []
     for kind, entries in data.items():
+        first = key_line(text, kind)
         if kind not in KINDS:
-            line = headers.get(kind, [1])[0]
-            raise SweepError(f"{path}:{line}: unknown table [[{kind}]]: allowed {', '.join(KINDS)}")
-        if not isinstance(entries, list):
-            line = next((number for number, text_line in enumerate(text.splitlines(), 1)
-                         if text_line.strip().startswith(kind)), 1)
-            raise SweepError(f"{path}:{line}: {kind} must be a list of tables, written [[{kind}]]")
+            raise SweepError(f"{path}:{first}: unknown table [[{kind}]]: allowed {', '.join(KINDS)}")
+        if not isinstance(entries, list) or len(headers.get(kind, [])) != len(entries):
+            raise SweepError(f"{path}:{first}: write each {kind} as its own [[{kind}]] table")
         cls, fields = KINDS[kind]
-        for index, entry in enumerate(entries):
-            line = headers[kind][index]
+        for line, entry in zip(headers[kind], entries):
             unknown = sorted(set(entry) - set(fields))
             missing = [field for field in fields if field not in entry and field != "fingers"]
             if unknown:

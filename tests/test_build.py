@@ -59,6 +59,8 @@ def test_build_writes_every_view(tmp_path, capsys):
     ('[[resistor]]\nw = 1\n', ":1: unknown table [[resistor]]"),
     ('[[mos]]\ntype = "nfet"\nw = "wide"\nl = 1\n', ":1: w = 'wide' is not a number"),
     ('', ": the sweep lists no cell"),
+    ('# sweep\nmos = [{type = "nfet", w = 1, l = 1}]\n', ":2: write each mos as its own [[mos]] table"),
+    ('[mos]\ntype = "nfet"\n', ":1: write each mos as its own [[mos]] table"),
 ])
 def test_garbled_sweep_names_file_and_line(tmp_path, capsys, text, where):
     print(f"reading a garbled sweep, expecting '{where}'")
