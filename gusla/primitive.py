@@ -134,6 +134,12 @@ def label_layers(layer):
     return {tech.MET1: (tech.MET1_PIN, tech.MET1_LABEL)}[layer]
 
 
+def box_in_units(box, scale):
+    """Convert a box in um to a klayout.db box in database units."""
+    return kdb.Box(round(box.left * scale), round(box.bottom * scale),
+                   round(box.right * scale), round(box.top * scale))
+
+
 LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2"}
 
 
@@ -176,14 +182,12 @@ class Primitive:
             index = layout.layer(layer, datatype)
             region = kdb.Region()
             for box in boxes:
-                region.insert(kdb.Box(round(box.left * scale), round(box.bottom * scale),
-                                      round(box.right * scale), round(box.top * scale)))
+                region.insert(box_in_units(box, scale))
             region.merge()
             cell.shapes(index).insert(region)
         for port, layer, box in drawing.pins:
             pin_layer, text_layer = label_layers(layer)
-            shape = kdb.Box(round(box.left * scale), round(box.bottom * scale),
-                            round(box.right * scale), round(box.top * scale))
+            shape = box_in_units(box, scale)
             cell.shapes(layout.layer(*pin_layer)).insert(shape)
             centre = shape.center()
             cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))
