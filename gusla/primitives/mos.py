@@ -10,6 +10,8 @@ MOS_TYPES = tuple(tech.MOS_DEVICES)
 
 # Set the gate strap clear of the diffusion by the thick-oxide field poly spacing
 GATE_STRAP_GAP = tech.rule("hv.poly.2")
+
+# Size the met1 straps to their contacts, and the buses and gate pad for a via above
 STRAP_WIDTH = tech.rule("ct.1") + 2 * tech.rule("m1.4")
 BUS_WIDTH = 0.34
 GATE_PAD_WIDTH = 0.41
@@ -18,8 +20,8 @@ GATE_PAD_WIDTH = 0.41
 TAP_CLEARANCE = max(tech.rule("hvdifftap.15b"), tech.rule("hvntm.3") + tech.rule("hvntm.6a"))
 
 # Keep every diffusion point within 14 um of the ring.  The latch-up rule allows 15 um from
-# a tap contact, but Magic's check failed a 28 um wide row and passed 27.5 um, so the
-# limit keeps a margin.
+# a tap contact, but Magic's check failed 28 um wide rows and passed 27.5 um ones in a
+# trial drc run, so the limit keeps a margin.
 LATCHUP_DISTANCE = 14.0
 
 
