@@ -99,9 +99,7 @@ class Drawing:
 
     def pin(self, port, box, layer=tech.MET1):
         """Mark a metal rectangle as a port."""
-        self.add(layer, box)
-        self.pins.append((port, layer, Box(tech.snap(box.left), tech.snap(box.bottom),
-                                           tech.snap(box.right), tech.snap(box.top))))
+        self.pins.append((port, layer, self.add(layer, box)))
 
     def extent(self, layers=None):
         """Bounding box of the given layers, or of all."""
@@ -140,7 +138,7 @@ def box_in_units(box, scale):
                    round(box.right * scale), round(box.top * scale))
 
 
-LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2"}
+LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1"}
 
 
 @dataclass(frozen=True)

@@ -18,9 +18,6 @@ MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
-VIA = (68, 44)
-MET2 = (69, 20)
-BOUNDARY = (235, 4)
 
 # Devices of the kit
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"

@@ -13,11 +13,11 @@ MAX_INNER = 500.0
 RING_WIDTH = tech.rule("licon.1") + 2 * tech.rule("licon.7")
 
 
-def ring_drawing(kind, inner, port, filled_well=True):
+def ring_drawing(kind, inner, port):
     """Draw a closed tap ring around an inner box, with its implant, contacts, li1 and met1.
 
-    An ntap ring gets an n-well that encloses it; with filled_well the well also covers the
-    inside.  Both rings sit inside hvi.
+    An ntap ring gets an n-well that covers the ring and its inside.  Both rings sit inside
+    hvi.
     """
     drawing = Drawing()
     outer = inner.grown(RING_WIDTH)
@@ -50,12 +50,7 @@ def ring_drawing(kind, inner, port, filled_well=True):
     for bar in bars:
         drawing.add(implant_layer, bar.grown(implant))
     if kind == "ntap":
-        well = outer.grown(tech.rule("hvdifftap.19"))
-        if filled_well:
-            drawing.add(tech.NWELL, well)
-        else:
-            for bar in bars:
-                drawing.add(tech.NWELL, bar.grown(tech.rule("hvdifftap.19")))
+        well = drawing.add(tech.NWELL, outer.grown(tech.rule("hvdifftap.19")))
         drawing.add(tech.HVI, well)
     else:
         drawing.add(tech.HVI, outer.grown(tech.rule("hvdifftap.22")))

@@ -57,9 +57,7 @@ class Mos(Primitive):
         require("fingers", self.fingers, finger_range, 1, tech.MOS_MAX_FINGERS)
 
         # Refuse a device whose diffusion lies beyond the latch-up distance of the ring
-        _, inner, outer = self.columns()
-        length = 2 * outer + self.fingers * self.l + (self.fingers - 1) * inner
-        reach = min(length, self.w) / 2 + TAP_CLEARANCE
+        reach = min(self.diffusion_length, self.w) / 2 + TAP_CLEARANCE
         if reach > LATCHUP_DISTANCE:
             raise ValueError(f"w = {self.w} with l = {self.l} and fingers = {self.fingers} puts diffusion "
                              f"{reach:.2f} um from the ring: allowed at most {LATCHUP_DISTANCE} um")
@@ -100,13 +98,18 @@ class Mos(Primitive):
                    for index in range(self.fingers + 1)]
         return centres, inner, outer
 
+    @property
+    def diffusion_length(self):
+        """Length of the diffusion row across all fingers, in um."""
+        _, inner, outer = self.columns()
+        return 2 * outer + self.fingers * self.l + (self.fingers - 1) * inner
+
     def device_drawing(self):
         """Draw the transistor row without its ring, diffusion from x 0 and y 0."""
         drawing = Drawing()
         contact = tech.rule("licon.1")
         centres, inner, outer = self.columns()
-        length = 2 * outer + self.fingers * self.l + (self.fingers - 1) * inner
-        diff = drawing.add(tech.DIFF, Box(0, 0, length, self.w))
+        diff = drawing.add(tech.DIFF, Box(0, 0, self.diffusion_length, self.w))
 
         # Draw the gates and the poly strap above the row
         poly_end = max(tech.rule("poly.8"), tech.rule("hv.poly.6a"))
