@@ -26,6 +26,14 @@ cells = [
 layout = "build/gds/{{cell}}.gds"
 schematic = "build/spice/{{cell}}.spice"
 lef = ["build/lef/{{cell}}.lef"]
+
+[[bench]]
+name = "diffpair"
+deck = "benches/diffpair.sp"
+
+[[bench]]
+name = "mirror"
+deck = "benches/mirror.sp"
 """
 
 
@@ -76,6 +84,12 @@ def pictures(arguments):
     return 0
 
 
+def check(arguments):
+    """Check the guard rings and dummies of built layouts."""
+    from gusla.checks.layout import run_check
+    return run_check(arguments.gds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -88,6 +102,9 @@ def main(argv=None):
     painter.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
     painter.add_argument("--build", default="build", help="folder that gusla build wrote (default build)")
     painter.set_defaults(handler=pictures)
+    checker = commands.add_parser("check", help="report transistors outside a closed ring and rows that end without a dummy")
+    checker.add_argument("gds", nargs="+", help="layout files, one cell each")
+    checker.set_defaults(handler=check)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

@@ -129,7 +129,7 @@ class Drawing:
 
 def label_layers(layer):
     """Return the pin and label purposes of a metal layer."""
-    return {tech.MET1: (tech.MET1_PIN, tech.MET1_LABEL)}[layer]
+    return {tech.MET1: (tech.MET1_PIN, tech.MET1_LABEL), tech.MET2: (tech.MET2_PIN, tech.MET2_LABEL)}[layer]
 
 
 def box_in_units(box, scale):
@@ -138,7 +138,7 @@ def box_in_units(box, scale):
                    round(box.right * scale), round(box.top * scale))
 
 
-LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1"}
+LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2"}
 
 
 @dataclass(frozen=True)
@@ -206,7 +206,7 @@ class Primitive:
             return path.read_bytes()
 
     def lef(self):
-        """Return the LEF abstract: the outline, met1 pins and every li1 and met1 shape."""
+        """Return the LEF abstract: the outline, the pins and every li1, met1 and met2 shape."""
         drawing = self.drawing()
         outline = drawing.extent()
         lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
@@ -226,7 +226,7 @@ class Primitive:
                           f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"]
             lines += ["    END", f"  END {port}"]
         lines.append("  OBS")
-        for layer in (tech.LI1, tech.MET1):
+        for layer in LEF_LAYERS:
             boxes = [box for box in drawing.shapes.get(layer, []) if (layer, box) not in pinned]
             if not boxes:
                 continue

@@ -4,12 +4,17 @@ import re
 import tomllib
 from pathlib import Path
 
+from gusla.primitives.diffpair import DiffPair
 from gusla.primitives.guardring import GuardRing
+from gusla.primitives.mirror import Mirror
 from gusla.primitives.mos import Mos
 
+# Name each kind's class, its keys and the keys that may be left out
 KINDS = {
-    "mos": (Mos, ("type", "w", "l", "fingers")),
-    "guard_ring": (GuardRing, ("type", "inner_width", "inner_height")),
+    "mos": (Mos, ("type", "w", "l", "fingers"), ("fingers",)),
+    "guard_ring": (GuardRing, ("type", "inner_width", "inner_height"), ()),
+    "diffpair": (DiffPair, ("type", "w", "l", "fingers", "dummies"), ("fingers", "dummies")),
+    "mirror": (Mirror, ("type", "w", "l", "ratio", "dummies"), ("ratio", "dummies")),
 }
 
 
@@ -62,10 +67,10 @@ def read_sweep(path):
             raise SweepError(f"{path}:{first}: unknown table [[{kind}]]: allowed {', '.join(KINDS)}")
         if not isinstance(entries, list) or len(headers.get(kind, [])) != len(entries):
             raise SweepError(f"{path}:{first}: write each {kind} as its own [[{kind}]] table")
-        cls, fields = KINDS[kind]
+        cls, fields, optional = KINDS[kind]
         for line, entry in zip(headers[kind], entries):
             unknown = sorted(set(entry) - set(fields))
-            missing = [field for field in fields if field not in entry and field != "fingers"]
+            missing = [field for field in fields if field not in entry and field not in optional]
             if unknown:
                 raise SweepError(f"{path}:{line}: unknown key {unknown[0]!r} in [[{kind}]]: "
                                  f"allowed {', '.join(fields)}")

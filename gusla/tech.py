@@ -18,6 +18,10 @@ MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
 
 # Devices of the kit
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -53,6 +57,14 @@ RULES = {
     "m1.2": 0.14,           # met1 spacing
     "m1.4": 0.03,           # met1 enclosure of mcon
     "m1.5": 0.06,           # met1 enclosure of mcon on two opposite sides
+    "poly.2": 0.21,         # poly spacing
+    "npc.2": 0.27,          # npc spacing
+    "via.1a": 0.15,         # via size
+    "via.2": 0.17,          # via spacing
+    "via.5a": 0.085,        # met1 enclosure of via on two adjacent sides
+    "m2.1": 0.14,           # met2 width
+    "m2.2": 0.14,           # met2 spacing
+    "m2.5": 0.085,          # met2 enclosure of via on two adjacent sides
     "hvntm.3": 0.185,       # hvntm enclosure of n+ diff inside hvi
     "hvntm.6a": 0.185,      # hvntm to p+ tap
 }

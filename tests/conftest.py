@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from gusla import tech
+
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = ROOT / "tests" / "cases" / "primitives.toml"
 
@@ -32,3 +34,50 @@ def region(layout, layer):
 def sweep():
     from gusla.sweep import read_sweep
     return read_sweep(SWEEP)
+
+
+
+def read_gates(layout):
+    """Return every gate of the top cell, left to right, with the nets of its gate and both sides.
+
+    KLayout traces poly, the diffusion beside the gates, li1, met1 and met2 up to the port
+    labels, so the nets are read back from the layout alone.  Each gate is a dict of its
+    x centre and area in um and um2 and the net names gate, left and right.
+    """
+    top = layout.top_cell()
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    shapes = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}_{layer[1]}")
+              for layer in (tech.DIFF, tech.POLY, tech.LICON, tech.TAP, tech.LI1, tech.MCON, tech.MET1,
+                            tech.VIA1, tech.MET2)}
+    labels = [extractor.make_text_layer(layout.layer(*tech.MET1_LABEL), "met1_label"),
+              extractor.make_text_layer(layout.layer(*tech.MET2_LABEL), "met2_label")]
+
+    # Cut the diffusion at the gates into sources and drains
+    sides = shapes[tech.DIFF] - shapes[tech.POLY]
+    extractor.register(sides, "sides")
+    stack = (sides, shapes[tech.POLY], shapes[tech.TAP], shapes[tech.LICON], shapes[tech.LI1],
+             shapes[tech.MCON], shapes[tech.MET1], shapes[tech.VIA1], shapes[tech.MET2])
+    for layer in stack:
+        extractor.connect(layer)
+    for lower in (sides, shapes[tech.POLY], shapes[tech.TAP]):
+        extractor.connect(lower, shapes[tech.LICON])
+    for lower, upper in zip(stack[3:], stack[4:]):
+        extractor.connect(lower, upper)
+    extractor.connect(shapes[tech.MET1], labels[0])
+    extractor.connect(shapes[tech.MET2], labels[1])
+    extractor.extract_netlist()
+
+    # Probe the poly and both sides of every gate
+    gates = []
+    dbu = layout.dbu
+    found = region(layout, tech.POLY) & region(layout, tech.DIFF)
+    for polygon in sorted(found.each(), key=lambda shape: shape.bbox().left):
+        box = polygon.bbox()
+        middle = box.center().y
+        nets = {}
+        for name, layer, x in (("gate", shapes[tech.POLY], box.center().x),
+                               ("left", sides, box.left - 10), ("right", sides, box.right + 10)):
+            net = extractor.probe_net(layer, kdb.Point(x, middle))
+            nets[name] = net.expanded_name() if net else None
+        gates.append(dict(nets, x=box.center().x * dbu, area=polygon.area() * dbu * dbu))
+    return gates

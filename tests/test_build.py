@@ -1,5 +1,7 @@
 # Sweep build
 
+import re
+
 import pytest
 
 from gusla.cli import main, primitives_config
@@ -19,7 +21,7 @@ def test_sweep_size(sweep):
     print("counting the sweep's cells")
     names = [cell.name for cell in sweep]
     assert len(names) == len(set(names))
-    mos = [name for name in names if "fet_" in name]
+    mos = [name for name in names if re.match(r"[np]fet_w", name)]
     assert 18 <= len(mos) <= 24
     for kind in ("nfet", "pfet"):
         for fingers in (1, 2, 5, 8):
@@ -28,6 +30,21 @@ def test_sweep_size(sweep):
         assert any(name.startswith(kind) and "_l1_" in name for name in names)
         assert any(name.startswith(kind) and "_l3_" in name for name in names)
         assert any(name.startswith(f"{kind}_w5_") or name.startswith(f"{kind}_w10_") for name in names)
+
+
+def test_sweep_holds_pairs_and_mirrors(sweep):
+    print("counting the sweep's pairs and mirrors")
+    names = [cell.name for cell in sweep]
+    for kind in ("nfet", "pfet"):
+        pairs = [name for name in names if name.startswith(f"{kind}_pair_")]
+        assert {re.search(r"_f(\d+)_", name).group(1) for name in pairs} >= {"2", "4"}
+        assert len({re.search(r"_w(.*)_f", name).group(1) for name in pairs}) >= 2
+        for ratio in ("1to1", "1to2", "1to4", "2to3"):
+            assert any(name.startswith(f"{kind}_mirror_") and f"_r{ratio}_" in name for name in names)
+
+    # Include the op-amp's input pair and load mirror sizes
+    assert "pfet_pair_w7_l4_f4_d1" in names
+    assert "nfet_mirror_w4_l2_r1to1_d1" in names
 
 
 def test_committed_config_is_current(sweep):

@@ -166,3 +166,120 @@ inner_height = 3
 type = "ntap"
 inner_width = 20
 inner_height = 10
+
+# Differential pairs of both types at a small and a large size, at 2 and 4 fingers a side,
+# and the smallest legal pair.  pfet_pair_w7_l4_f4 is the op-amp's input pair size, 112 um2
+# of gate a side.
+
+[[diffpair]]
+type = "nfet"
+w = 0.42
+l = 0.5
+fingers = 2
+
+[[diffpair]]
+type = "nfet"
+w = 1
+l = 1
+fingers = 2
+
+[[diffpair]]
+type = "nfet"
+w = 1
+l = 1
+fingers = 4
+
+[[diffpair]]
+type = "nfet"
+w = 4
+l = 2
+fingers = 2
+
+[[diffpair]]
+type = "nfet"
+w = 4
+l = 2
+fingers = 4
+dummies = 2
+
+[[diffpair]]
+type = "pfet"
+w = 1
+l = 1
+fingers = 2
+
+[[diffpair]]
+type = "pfet"
+w = 1
+l = 1
+fingers = 4
+
+[[diffpair]]
+type = "pfet"
+w = 7
+l = 4
+fingers = 2
+
+[[diffpair]]
+type = "pfet"
+w = 7
+l = 4
+fingers = 4
+
+# Mirrors at ratios 1:1, 1:2, 1:4 and 2:3 of both types, and the smallest legal mirror.
+# nfet_mirror_w4_l2_r1to1 is the op-amp's first-stage load size at L 2 um.
+
+[[mirror]]
+type = "nfet"
+w = 0.42
+l = 0.5
+ratio = [1, 1]
+
+[[mirror]]
+type = "nfet"
+w = 4
+l = 2
+ratio = [1, 1]
+
+[[mirror]]
+type = "nfet"
+w = 1
+l = 1
+ratio = [1, 2]
+
+[[mirror]]
+type = "nfet"
+w = 2
+l = 1
+ratio = [1, 4]
+
+[[mirror]]
+type = "nfet"
+w = 1
+l = 3
+ratio = [2, 3]
+dummies = 2
+
+[[mirror]]
+type = "pfet"
+w = 2
+l = 1
+ratio = [1, 1]
+
+[[mirror]]
+type = "pfet"
+w = 1
+l = 1
+ratio = [1, 2]
+
+[[mirror]]
+type = "pfet"
+w = 2
+l = 3
+ratio = [1, 4]
+
+[[mirror]]
+type = "pfet"
+w = 1
+l = 1
+ratio = [2, 3]
