@@ -29,6 +29,12 @@ def require_number(field, value, allowed):
         raise ValueError(f"{field} = {value!r} is not a number: allowed {allowed}")
 
 
+def require_whole(field, value, allowed):
+    """Reject a value that is not a whole number."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{field} = {value!r} is not a whole number: allowed {allowed}")
+
+
 def require_on_grid(field, value, allowed):
     """Reject a size off the 5 nm drawing grid."""
     if abs(tech.snap(value) - value) > 1e-9:

@@ -30,6 +30,19 @@ def region(layout, layer):
     return found
 
 
+def build_refused(tmp_path, capsys, text):
+    """Build a sweep that must be refused, and return its error after checking that nothing was written."""
+    from gusla.cli import main
+    cases = tmp_path / "cases.toml"
+    cases.write_text(text)
+    build = tmp_path / "build"
+    config = tmp_path / "primitives.toml"
+    status = main(["build", "--cases", str(cases), "--build", str(build), "--config", str(config)])
+    assert status != 0
+    assert not build.exists() and not config.exists()
+    return capsys.readouterr().err.replace(str(cases), "cases.toml")
+
+
 @pytest.fixture(scope="session")
 def sweep():
     from gusla.sweep import read_sweep

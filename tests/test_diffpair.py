@@ -2,9 +2,8 @@
 
 import pytest
 
-from gusla.cli import main
 from gusla.primitives.diffpair import DiffPair
-from tests.conftest import read_gates, read_layout
+from tests.conftest import build_refused, read_gates, read_layout
 
 
 def centroid(gates, net):
@@ -43,15 +42,9 @@ def test_latchup_distance_is_refused():
 @pytest.mark.parametrize("entry", ["fingers = 3", "dummies = 0", "fingers = 2.5"])
 def test_refused_pair_writes_nothing(tmp_path, capsys, entry):
     print(f"building a sweep with a pair of {entry}")
-    cases = tmp_path / "cases.toml"
-    cases.write_text('[[mos]]\ntype = "nfet"\nw = 1\nl = 1\n\n'
-                     f'[[diffpair]]\ntype = "nfet"\nw = 1\nl = 1\n{entry}\n')
-    build = tmp_path / "build"
-    config = tmp_path / "primitives.toml"
-    status = main(["build", "--cases", str(cases), "--build", str(build), "--config", str(config)])
-    assert status != 0
-    assert f"{cases}:6: {entry.split()[0]} = " in capsys.readouterr().err
-    assert not build.exists() and not config.exists()
+    error = build_refused(tmp_path, capsys, '[[mos]]\ntype = "nfet"\nw = 1\nl = 1\n\n'
+                          f'[[diffpair]]\ntype = "nfet"\nw = 1\nl = 1\n{entry}\n')
+    assert f"cases.toml:6: {entry.split()[0]} = " in error
 
 
 def test_netlist_of_two_fingers_a_side():

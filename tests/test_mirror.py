@@ -2,10 +2,9 @@
 
 import pytest
 
-from gusla.cli import main
 from gusla.primitives.mirror import Mirror
 from gusla.primitives.row import drain_columns, mirrored_sequence
-from tests.conftest import read_gates, read_layout
+from tests.conftest import build_refused, read_gates, read_layout
 
 
 def device_of(gate):
@@ -39,15 +38,9 @@ def test_field_past_limit_is_refused(fields, field, value):
 @pytest.mark.parametrize("entry", ["ratio = [0, 4]", "ratio = [1, 1.5]", "dummies = 0", "ratio = [1, 2, 3]"])
 def test_refused_mirror_writes_nothing(tmp_path, capsys, entry):
     print(f"building a sweep with a mirror of {entry}")
-    cases = tmp_path / "cases.toml"
-    cases.write_text('[[mos]]\ntype = "nfet"\nw = 1\nl = 1\n\n'
-                     f'[[mirror]]\ntype = "nfet"\nw = 1\nl = 1\n{entry}\n')
-    build = tmp_path / "build"
-    config = tmp_path / "primitives.toml"
-    status = main(["build", "--cases", str(cases), "--build", str(build), "--config", str(config)])
-    assert status != 0
-    assert f"{cases}:6: {entry.split()[0]} = " in capsys.readouterr().err
-    assert not build.exists() and not config.exists()
+    error = build_refused(tmp_path, capsys, '[[mos]]\ntype = "nfet"\nw = 1\nl = 1\n\n'
+                          f'[[mirror]]\ntype = "nfet"\nw = 1\nl = 1\n{entry}\n')
+    assert f"cases.toml:6: {entry.split()[0]} = " in error
 
 
 def test_sweep_ratio_reads_as_a_pair():

@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from gusla import tech
-from gusla.primitive import Primitive, number_text, require
-from gusla.primitives.row import Row, check_mos_fields, check_reach, require_whole
+from gusla.primitive import Primitive, number_text, require, require_whole
+from gusla.primitives.row import Row, check_row_fields, check_reach
 
 MAX_FINGERS = 16
 
@@ -24,7 +24,7 @@ class DiffPair(Primitive):
     dummies: int = 1
 
     def __post_init__(self):
-        check_mos_fields(self)
+        check_row_fields(self)
         finger_range = f"even whole numbers 2 to {MAX_FINGERS} a side"
         require_whole("fingers", self.fingers, finger_range)
         require("fingers", self.fingers, finger_range, 2, MAX_FINGERS)

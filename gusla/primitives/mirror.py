@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from gusla import tech
-from gusla.primitive import Primitive, number_text, require
-from gusla.primitives.row import Row, check_mos_fields, check_reach, mirrored_sequence, require_whole
+from gusla.primitive import Primitive, number_text, require_whole
+from gusla.primitives.row import Row, check_row_fields, check_reach, mirrored_sequence
 
 MAX_UNITS = 8
 
@@ -26,7 +26,7 @@ class Mirror(Primitive):
     dummies: int = 1
 
     def __post_init__(self):
-        check_mos_fields(self)
+        check_row_fields(self)
         ratio_range = f"two whole numbers m:n, each 1 to {MAX_UNITS}"
         if isinstance(self.ratio, list):
             object.__setattr__(self, "ratio", tuple(self.ratio))

@@ -3,13 +3,24 @@
 from dataclasses import dataclass
 
 from gusla import tech
-from gusla.primitive import Box, Drawing, Primitive, number_text, require, require_number, require_on_grid
+from gusla.primitive import (Box, Drawing, Primitive, number_text, require, require_number, require_on_grid,
+                             require_whole)
 from gusla.primitives.guardring import ring_drawing
 
 MOS_TYPES = tuple(tech.MOS_DEVICES)
+RING_KINDS = {"nfet": "ptap", "pfet": "ntap"}
 
 # Set the gate strap clear of the diffusion by the thick-oxide field poly spacing
 GATE_STRAP_GAP = tech.rule("hv.poly.2")
+
+# End the gates beyond the diffusion, and size the poly strap for one row of contacts
+POLY_END = max(tech.rule("poly.8"), tech.rule("hv.poly.6a"))
+STRAP_HEIGHT = tech.rule("licon.1") + 2 * tech.rule("licon.8a")
+
+# Size the diffusion columns, a contact with its gate spacing between gates and its enclosure at the ends
+INNER_COLUMN = tech.rule("licon.1") + 2 * tech.rule("licon.11")
+OUTER_COLUMN = tech.rule("licon.11") + tech.rule("licon.1") + tech.rule("licon.5c")
+FIRST_COLUMN = tech.rule("licon.5c") + tech.rule("licon.1") / 2
 
 # Size the met1 straps to their contacts, and the buses and gate pad for a via above
 STRAP_WIDTH = tech.rule("ct.1") + 2 * tech.rule("m1.4")
@@ -41,19 +52,9 @@ class Mos(Primitive):
     fingers: int = 1
 
     def __post_init__(self):
-        if self.type not in MOS_TYPES:
-            raise ValueError(f"type = {self.type!r} is unknown: allowed {', '.join(MOS_TYPES)}")
-        width_range = (f"{tech.MOS_MIN_W} to {tech.MOS_MAX_W} um on the {tech.GRID} um grid")
-        require_number("w", self.w, width_range)
-        require("w", self.w, width_range, tech.MOS_MIN_W, tech.MOS_MAX_W)
-        require_on_grid("w", self.w, width_range)
-        length_range = f"{tech.MOS_MIN_L} to {tech.MOS_MAX_L} um on the {tech.GRID} um grid"
-        require_number("l", self.l, length_range)
-        require("l", self.l, length_range, tech.MOS_MIN_L, tech.MOS_MAX_L)
-        require_on_grid("l", self.l, length_range)
+        check_size(self)
         finger_range = f"whole numbers 1 to {tech.MOS_MAX_FINGERS}"
-        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int):
-            raise ValueError(f"fingers = {self.fingers!r} is not a whole number: allowed {finger_range}")
+        require_whole("fingers", self.fingers, finger_range)
         require("fingers", self.fingers, finger_range, 1, tech.MOS_MAX_FINGERS)
 
         # Refuse a device whose diffusion lies beyond the latch-up distance of the ring
@@ -88,38 +89,27 @@ class Mos(Primitive):
         return lines
 
     def columns(self):
-        """Return the source and drain columns as (x centre, net), and the inner and outer diffusion lengths."""
-        contact = tech.rule("licon.1")
-        inner = contact + 2 * tech.rule("licon.11")
-        outer = tech.rule("licon.11") + contact + tech.rule("licon.5c")
-        first = tech.rule("licon.5c") + contact / 2
-        pitch = self.l + inner
-        centres = [(round(first + index * pitch, 3), "S" if index % 2 == 0 else "D")
-                   for index in range(self.fingers + 1)]
-        return centres, inner, outer
+        """Return the source and drain columns as (x centre, net)."""
+        return [(centre, "S" if index % 2 == 0 else "D")
+                for index, centre in enumerate(column_centres(self.l, self.fingers))]
 
     @property
     def diffusion_length(self):
         """Length of the diffusion row across all fingers, in um."""
-        _, inner, outer = self.columns()
-        return 2 * outer + self.fingers * self.l + (self.fingers - 1) * inner
+        return diffusion_length(self.l, self.fingers)
 
     def device_drawing(self):
         """Draw the transistor row without its ring, diffusion from x 0 and y 0."""
         drawing = Drawing()
         contact = tech.rule("licon.1")
-        centres, inner, outer = self.columns()
+        centres = self.columns()
         diff = drawing.add(tech.DIFF, Box(0, 0, self.diffusion_length, self.w))
 
         # Draw the gates and the poly strap above the row
-        poly_end = max(tech.rule("poly.8"), tech.rule("hv.poly.6a"))
         strap_bottom = self.w + GATE_STRAP_GAP
-        strap_top = strap_bottom + contact + 2 * tech.rule("licon.8a")
-        gates = []
-        x = outer
-        for _ in range(self.fingers):
-            gates.append(drawing.add(tech.POLY, Box(x, -poly_end, x + self.l, strap_bottom)))
-            x += self.l + inner
+        strap_top = strap_bottom + STRAP_HEIGHT
+        gates = [drawing.add(tech.POLY, Box(left, -POLY_END, left + self.l, strap_bottom))
+                 for left in gate_lefts(self.l, self.fingers)]
         strap = drawing.add(tech.POLY, Box(gates[0].left, strap_bottom, gates[-1].right, strap_top))
 
         # Contact the poly strap under li1, with npc around the contacts
@@ -138,17 +128,7 @@ class Mos(Primitive):
         drawing.pin("G", pad)
 
         # Contact every source and drain column on li1 and met1
-        column_bottom = tech.rule("licon.5c")
-        column_top = self.w - tech.rule("licon.5c")
-        li_bottom = column_bottom - tech.rule("li.5")
-        li_top = column_top + tech.rule("li.5")
-        straps = []
-        for centre, net in centres:
-            column = Box(centre - contact / 2, column_bottom, centre + contact / 2, column_top)
-            drawing.cuts(tech.LICON, column, contact, tech.rule("licon.2"))
-            li = drawing.add(tech.LI1, Box(column.left, li_bottom, column.right, li_top))
-            mcons = drawing.cuts(tech.MCON, li, tech.rule("ct.1"), tech.rule("ct.2"))
-            straps.append((centre, net, mcons[0].bottom - tech.rule("m1.5"), mcons[-1].top + tech.rule("m1.5")))
+        straps = contact_columns(drawing, centres, self.w)
 
         # Strap sources down to the bus below and drains up to the bus above
         source_top = min(bottom for _, _, bottom, _ in straps) - tech.rule("m1.2")
@@ -168,27 +148,79 @@ class Mos(Primitive):
                 drawing.add(tech.MET1, Box(centre - STRAP_WIDTH / 2, bottom,
                                            centre + STRAP_WIDTH / 2, drain_bus.bottom))
 
-        # Cover the diffusion with its implant, and the nfet with hvntm
-        implant = tech.PSDM if self.type == "pfet" else tech.NSDM
-        drawing.add(implant, diff.grown(tech.rule("nsd.5a")))
-        if self.type == "nfet":
-            drawing.add(tech.HVNTM, diff.grown(tech.rule("hvntm.3")))
+        cover_diffusion(drawing, diff, self.type)
         return drawing, diff
 
     def drawing(self):
         drawing, _ = self.device_drawing()
-
-        # Clear the ring from every layer of the device by its spacing to tap or ring metal
-        clearances = {tech.DIFF: TAP_CLEARANCE, tech.POLY: GATE_STRAP_GAP, tech.LI1: tech.rule("li.3"),
-                      tech.MET1: tech.rule("m1.2"), tech.NPC: tech.rule("licon.15")}
-        inner = None
-        for layer, clearance in clearances.items():
-            grown = drawing.extent([layer]).grown(clearance)
-            inner = grown if inner is None else inner.union(grown)
-        inner = Box(tech.snap_down(inner.left), tech.snap_down(inner.bottom),
-                    tech.snap_up(inner.right), tech.snap_up(inner.top))
-
-        kind = "ptap" if self.type == "nfet" else "ntap"
-        drawing.merge(ring_drawing(kind, inner, "B"))
+        drawing.merge(ring_drawing(RING_KINDS[self.type], ring_inner(drawing), "B"))
         corner = drawing.extent()
         return drawing.moved(-corner.left, -corner.bottom)
+
+
+def check_size(primitive):
+    """Check a transistor primitive's type, finger width and length."""
+    if primitive.type not in MOS_TYPES:
+        raise ValueError(f"type = {primitive.type!r} is unknown: allowed {', '.join(MOS_TYPES)}")
+    width_range = f"{tech.MOS_MIN_W} to {tech.MOS_MAX_W} um on the {tech.GRID} um grid"
+    require_number("w", primitive.w, width_range)
+    require("w", primitive.w, width_range, tech.MOS_MIN_W, tech.MOS_MAX_W)
+    require_on_grid("w", primitive.w, width_range)
+    length_range = f"{tech.MOS_MIN_L} to {tech.MOS_MAX_L} um on the {tech.GRID} um grid"
+    require_number("l", primitive.l, length_range)
+    require("l", primitive.l, length_range, tech.MOS_MIN_L, tech.MOS_MAX_L)
+    require_on_grid("l", primitive.l, length_range)
+
+
+def column_centres(l, gates):
+    """Return the x centres of the diffusion columns of a row of gates, diffusion from x 0."""
+    return [round(FIRST_COLUMN + index * (l + INNER_COLUMN), 3) for index in range(gates + 1)]
+
+
+def gate_lefts(l, gates):
+    """Return the left edges of the gates of a row."""
+    return [round(OUTER_COLUMN + index * (l + INNER_COLUMN), 3) for index in range(gates)]
+
+
+def diffusion_length(l, gates):
+    """Return the length of a row's diffusion in um."""
+    return 2 * OUTER_COLUMN + gates * l + (gates - 1) * INNER_COLUMN
+
+
+def contact_columns(drawing, columns, w):
+    """Contact each (x centre, net) column on li1 and mcon, and return its met1 strap span.
+
+    Each strap is (x centre, net, bottom, top) of the met1 that just covers the mcons.
+    """
+    contact = tech.rule("licon.1")
+    column_bottom = tech.rule("licon.5c")
+    column_top = w - tech.rule("licon.5c")
+    straps = []
+    for centre, net in columns:
+        column = Box(centre - contact / 2, column_bottom, centre + contact / 2, column_top)
+        drawing.cuts(tech.LICON, column, contact, tech.rule("licon.2"))
+        li = drawing.add(tech.LI1, Box(column.left, column_bottom - tech.rule("li.5"),
+                                       column.right, column_top + tech.rule("li.5")))
+        mcons = drawing.cuts(tech.MCON, li, tech.rule("ct.1"), tech.rule("ct.2"))
+        straps.append((centre, net, mcons[0].bottom - tech.rule("m1.5"), mcons[-1].top + tech.rule("m1.5")))
+    return straps
+
+
+def cover_diffusion(drawing, diff, kind):
+    """Cover the diffusion with its implant, and an nfet's with hvntm."""
+    implant = tech.PSDM if kind == "pfet" else tech.NSDM
+    drawing.add(implant, diff.grown(tech.rule("nsd.5a")))
+    if kind == "nfet":
+        drawing.add(tech.HVNTM, diff.grown(tech.rule("hvntm.3")))
+
+
+def ring_inner(drawing):
+    """Return the ring's inner box, clear of every layer of a drawing by its spacing to tap or ring metal."""
+    clearances = {tech.DIFF: TAP_CLEARANCE, tech.POLY: GATE_STRAP_GAP, tech.LI1: tech.rule("li.3"),
+                  tech.MET1: tech.rule("m1.2"), tech.NPC: tech.rule("licon.15")}
+    inner = None
+    for layer, clearance in clearances.items():
+        grown = drawing.extent([layer]).grown(clearance)
+        inner = grown if inner is None else inner.union(grown)
+    return Box(tech.snap_down(inner.left), tech.snap_down(inner.bottom),
+               tech.snap_up(inner.right), tech.snap_up(inner.top))

@@ -3,10 +3,11 @@
 from dataclasses import dataclass
 
 from gusla import tech
-from gusla.primitive import Box, Drawing, require, require_number, require_on_grid
+from gusla.primitive import Box, Drawing, require, require_whole
 from gusla.primitives.guardring import RING_WIDTH, ring_drawing
-from gusla.primitives.mos import (GATE_PAD_WIDTH, LATCHUP_DISTANCE, MOS_TYPES, STRAP_WIDTH, TAP_CLEARANCE,
-                                  BUS_WIDTH)
+from gusla.primitives.mos import (BUS_WIDTH, GATE_PAD_WIDTH, LATCHUP_DISTANCE, POLY_END, RING_KINDS, STRAP_HEIGHT,
+                                  STRAP_WIDTH, check_size, column_centres, contact_columns, cover_diffusion,
+                                  diffusion_length, gate_lefts, ring_inner)
 
 SOURCE = "S"
 BODY = "B"
@@ -15,9 +16,7 @@ MAX_DUMMIES = 4
 MAX_GATES = 64
 
 # Keep a gate strap clear of the ends of the gates that turn the other way
-POLY_END = max(tech.rule("poly.8"), tech.rule("hv.poly.6a"))
 STRAP_GAP = max(tech.rule("hv.poly.2"), POLY_END + tech.rule("poly.2"))
-STRAP_HEIGHT = tech.rule("licon.1") + 2 * tech.rule("licon.8a")
 
 # Size a met1 landing for one via with the wider enclosure on every side
 VIA = tech.rule("via.1a")
@@ -89,27 +88,12 @@ def mirrored_sequence(first, second, first_count, second_count):
     return tuple(half + half[::-1])
 
 
-def check_mos_fields(primitive):
+def check_row_fields(primitive):
     """Check the type, finger size and dummies shared by every matched row."""
-    if primitive.type not in MOS_TYPES:
-        raise ValueError(f"type = {primitive.type!r} is unknown: allowed {', '.join(MOS_TYPES)}")
-    width_range = f"{tech.MOS_MIN_W} to {tech.MOS_MAX_W} um on the {tech.GRID} um grid"
-    require_number("w", primitive.w, width_range)
-    require("w", primitive.w, width_range, tech.MOS_MIN_W, tech.MOS_MAX_W)
-    require_on_grid("w", primitive.w, width_range)
-    length_range = f"{tech.MOS_MIN_L} to {tech.MOS_MAX_L} um on the {tech.GRID} um grid"
-    require_number("l", primitive.l, length_range)
-    require("l", primitive.l, length_range, tech.MOS_MIN_L, tech.MOS_MAX_L)
-    require_on_grid("l", primitive.l, length_range)
+    check_size(primitive)
     dummy_range = f"whole numbers 1 to {MAX_DUMMIES}"
     require_whole("dummies", primitive.dummies, dummy_range)
     require("dummies", primitive.dummies, dummy_range, 1, MAX_DUMMIES)
-
-
-def require_whole(field, value, allowed):
-    """Reject a value that is not a whole number."""
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ValueError(f"{field} = {value!r} is not a whole number: allowed {allowed}")
 
 
 @dataclass(frozen=True)
@@ -172,28 +156,15 @@ class Row:
             lines.append((f"{prefix}{counts[prefix]}", (drain, gate, source, BODY), model, parameters))
         return lines
 
-    def geometry(self):
-        """Return the column centres and the gates' x spans, diffusion from x 0."""
-        contact = tech.rule("licon.1")
-        inner = contact + 2 * tech.rule("licon.11")
-        outer = tech.rule("licon.11") + contact + tech.rule("licon.5c")
-        first = tech.rule("licon.5c") + contact / 2
-        pitch = self.l + inner
-        centres = [round(first + index * pitch, 3) for index in range(len(self.columns))]
-        gates = []
-        for index, device in enumerate(self.devices):
-            left = round(outer + index * pitch, 3)
-            net = BODY if device == DUMMY else self.gate_nets[device]
-            gates.append(Gate(device, net, left, round(left + self.l, 3)))
-        length = 2 * outer + len(gates) * self.l + (len(gates) - 1) * inner
-        return centres, gates, length
-
     def drawing(self):
         """Draw the row, its wiring and its ring, with the ring's lower left corner at the origin."""
         drawing = Drawing()
         contact = tech.rule("licon.1")
-        centres, gates, length = self.geometry()
-        diff = drawing.add(tech.DIFF, Box(0, 0, length, self.w))
+        count = len(self.devices)
+        centres = column_centres(self.l, count)
+        gates = [Gate(device, BODY if device == DUMMY else self.gate_nets[device], left, round(left + self.l, 3))
+                 for device, left in zip(self.devices, gate_lefts(self.l, count))]
+        diff = drawing.add(tech.DIFF, Box(0, 0, diffusion_length(self.l, count), self.w))
 
         # Place the gate straps above and below the row
         top_strap = (self.w + STRAP_GAP, self.w + STRAP_GAP + STRAP_HEIGHT)
@@ -231,16 +202,7 @@ class Row:
                 drawing.add(tech.NPC, npc.grown(tech.rule("licon.15")))
 
         # Contact every column on li1 and met1
-        column_bottom = tech.rule("licon.5c")
-        column_top = self.w - tech.rule("licon.5c")
-        straps = []
-        for centre, net in zip(centres, self.columns):
-            column = Box(centre - contact / 2, column_bottom, centre + contact / 2, column_top)
-            drawing.cuts(tech.LICON, column, contact, tech.rule("licon.2"))
-            li = drawing.add(tech.LI1, Box(column.left, column_bottom - tech.rule("li.5"),
-                                           column.right, column_top + tech.rule("li.5")))
-            mcons = drawing.cuts(tech.MCON, li, tech.rule("ct.1"), tech.rule("ct.2"))
-            straps.append((centre, net, mcons[0].bottom - tech.rule("m1.5"), mcons[-1].top + tech.rule("m1.5")))
+        straps = contact_columns(drawing, list(zip(centres, self.columns)), self.w)
 
         # Bring each active gate net out on li1 to a met1 pad beyond the end columns
         pads = {}
@@ -311,21 +273,9 @@ class Row:
             else:
                 drawing.pin(net, pad)
 
-        # Cover the diffusion with its implant, and the nfet with hvntm
-        implant = tech.PSDM if self.kind == "pfet" else tech.NSDM
-        drawing.add(implant, diff.grown(tech.rule("nsd.5a")))
-        if self.kind == "nfet":
-            drawing.add(tech.HVNTM, diff.grown(tech.rule("hvntm.3")))
-
-        # Clear the ring from every layer of the row by its spacing to tap or ring metal
-        clearances = {tech.DIFF: TAP_CLEARANCE, tech.POLY: tech.rule("hv.poly.2"), tech.LI1: tech.rule("li.3"),
-                      tech.MET1: tech.rule("m1.2"), tech.NPC: tech.rule("licon.15")}
-        inner = None
-        for layer, clearance in clearances.items():
-            grown = drawing.extent([layer]).grown(clearance)
-            inner = grown if inner is None else inner.union(grown)
-        inner = Box(tech.snap_down(inner.left), tech.snap_down(inner.bottom),
-                    tech.snap_up(inner.right), tech.snap_up(inner.top))
+        # Place the ring clear of the row
+        cover_diffusion(drawing, diff, self.kind)
+        inner = ring_inner(drawing)
         self.reach = latchup_reach(diff, inner)
 
         # Tie the dummy straps to the ring on li1
@@ -337,8 +287,7 @@ class Row:
             else:
                 drawing.add(tech.LI1, Box(centre - half, inner.bottom - RING_WIDTH / 2, centre + half, bar.bottom))
 
-        kind = "ptap" if self.kind == "nfet" else "ntap"
-        drawing.merge(ring_drawing(kind, inner, BODY))
+        drawing.merge(ring_drawing(RING_KINDS[self.kind], inner, BODY))
         corner = drawing.extent()
         return drawing.moved(-corner.left, -corner.bottom)
 
