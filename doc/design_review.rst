@@ -12,11 +12,12 @@ whether that test exists yet or which release brings it.
 Releases follow the plan (Gusla architecture, section Release order). Release
 0.1 brings the primitives, 0.2 the sizing and the benches on the schematic,
 0.3 the layout and extraction, and 0.4 the bias generator and the hand-over
-views. Release 0.1 is being started. The MOS finger device and the guard rings
-exist. The rest of the primitives (pair, mirror, MIM array and resistor array),
-the sizing, the benches and the op-amp itself are not built yet. Every row that
-is not met or not built is listed in ``signoff/pending``, which CI prints on
-every run.
+views. Release 0.1 is under way. The MOS finger device, the guard rings, the
+differential pair and the current mirror exist, with the benches of the pair
+and the mirror and the layout check for rings and dummies. The MIM array, the
+resistor array, the sizing, the op-amp's benches and the op-amp itself are not
+built yet. Every row that is not met or not built is listed in
+``signoff/pending``, which CI prints on every run.
 
 Findings of the design review
 -----------------------------
@@ -122,8 +123,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The pair gets about 110 um2 of gate area. The area is set after I5,
        because it loads the tail node and lowers the mirror pole.
      - Offset bench with 40 samples in CI. ``make mc`` with 300 samples.
-     - Not built. The offset bench comes with 0.2. The plan names no release
-       for ``make mc``.
+     - The sweep holds the pair cell ``pfet_pair_w7_l4_f4_d1``, 112 um2 of
+       gate a side. The offset bench comes with 0.2. The plan names no
+       release for ``make mc``.
    * - 9
      - The thermal noise floor at a gm1 of 47 uS is about 37 nV per root
        hertz. The 15 nV stretch row needs gm1 near 265 uS and more than 55 uA

@@ -97,3 +97,130 @@ ring test in ``tests/test_guardring.py`` stands in. It extracts the ring's tap,
 contacts, li1 and met1 with KLayout and requires one net that carries the
 label B. The row ``primitives:lvs:*tap_ring_*`` in ``signoff/pending`` says
 so. The ring inside every ``Mos`` cell is checked by LVS as that cell's B.
+
+Differential pair
+-----------------
+
+``DiffPair`` draws two matched transistors, A on G1 and D1 and B on G2 and D2,
+in common centroid on one diffusion row.
+
+.. code-block:: python
+
+   from gusla.primitives.diffpair import DiffPair
+
+   input_pair = DiffPair("pfet", w=7, l=4, fingers=4)
+   input_pair.write("build")
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Allowed
+   * - type
+     - nfet or pfet
+   * - w, finger width
+     - 0.42 to 100 um
+   * - l, gate length
+     - 0.5 to 100 um
+   * - fingers, a side
+     - even, 2 to 16
+   * - dummies, at each end
+     - 1 to 4
+
+The fingers run ABBA, repeated for more fingers, so 4 fingers a side run
+ABBAABBA. Neighbouring fingers share a diffusion column. The columns run D1, S,
+D2, S and so on, so the row starts and ends on D1. The dummies stand beyond
+both end columns and carry D1 on both sides, with their gates tied to the
+ring. In the netlist each dummy is a kit device from D1 to D1 with its gate on
+B, as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Where
+   * - D1
+     - met1 bus at the top of the cell
+   * - D2
+     - met2 bus below the D1 bus
+   * - G1
+     - met1 pad at the right end of the poly strap above the row
+   * - G2
+     - met1 pad at the left end of the poly strap below the row
+   * - S
+     - met1 bus below the row
+   * - B
+     - the guard ring
+
+D1 carries the dummies and both end columns, so it has about twice the
+diffusion and overlap capacitance of D2. In a 5-transistor first stage you
+put D1 on the mirror's diode side, where capacitance costs the least phase.
+
+Current mirror
+--------------
+
+``Mirror`` draws an input device on DIN and an output device on DOUT with one
+gate, tied to DIN, and one source S.
+
+.. code-block:: python
+
+   from gusla.primitives.mirror import Mirror
+
+   load = Mirror("nfet", w=4, l=2, ratio=(1, 1))
+   load.write("build")
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Allowed
+   * - type
+     - nfet or pfet
+   * - w, finger width
+     - 0.42 to 100 um
+   * - l, gate length
+     - 0.5 to 100 um
+   * - ratio, m:n in unit fingers
+     - whole numbers 1 to 8 each
+   * - dummies, at each end
+     - 1 to 4
+
+The row holds the ratio twice. Its left half has m input and n output fingers,
+and its right half is the mirror image of the left, so both devices share one
+centroid. The input therefore has 2m fingers and the output 2n, and the output
+current is n/m times the input current. A row whose halves both hold an odd
+count would have no common centroid on shared columns, so the doubling is
+what lets every ratio be drawn. The finger order of a 1:4 mirror is OOOOIIOOOO
+and of a 2:3 mirror OOIIOOIIOO, between the dummies. In the sweep file you
+write the ratio as an array, ``ratio = [1, 4]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Where
+   * - DIN
+     - met1 bus at the top of the cell, joined to the gate pad at the right
+   * - DOUT
+     - met2 bus below the DIN bus
+   * - S
+     - met1 bus below the row
+   * - B
+     - the guard ring
+
+Matched rows
+------------
+
+Both primitives are drawn by one row builder in ``gusla/primitives/row.py``.
+Each finger has the cell's w and l, and the dummies have the same size. The
+dummies' diffusion takes the net of the end column beside them, so a dummy's
+source and drain are one net and it carries no current. Their gates are joined
+on a short poly strap and tied on li1 straight to the ring, so they sit at the
+body voltage and stay off.
+
+The ring is placed as for ``Mos``, clear of every layer of the row. Gusla
+refuses a pair or mirror whose diffusion lies more than 14 um from the ring's
+inner edge, measured across the row and along it.
+
+A deleted ring, or a row whose end gate is not a dummy, is found by ``gusla
+check``, described below.

@@ -3,7 +3,7 @@
 # Sizes are in um.  Each MOS type runs at the smallest legal w and l, at L 1 and 3 um,
 # at 1, 2, 5 and 8 fingers, wide at w 5 and 10 um, and at one of the largest sizes that
 # the latch-up reach of its ring allows.  Rings are the smallest, a middle and a large
-# inner size of each type.
+# inner size of each type.  Pairs and mirrors follow the rings.
 
 [[mos]]
 type = "nfet"

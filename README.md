@@ -41,12 +41,14 @@ Every primitive checks its fields when you create it. A size that the kit does n
 |---|---|---|---|
 | `Mos` | gusla/primitives/mos.py | type (nfet or pfet), w, l, fingers | D G S B |
 | `GuardRing` | gusla/primitives/guardring.py | type (ptap or ntap), inner_width, inner_height | B |
+| `DiffPair` | gusla/primitives/diffpair.py | type, w, l, fingers a side (even), dummies at each end | D1 D2 G1 G2 S B |
+| `Mirror` | gusla/primitives/mirror.py | type, w, l, ratio m:n in unit fingers, dummies at each end | DIN DOUT S B |
 
 Sizes are in um.
 
 ## Views
 
-`make` writes three views of every cell. The cell name comes from the fields, for example `nfet_w0p42_l0p5_f2` for an nfet of w 0.42 um, l 0.5 um and two fingers.
+`make` writes three views of every cell. The cell name comes from the fields, for example `nfet_w0p42_l0p5_f2` for an nfet of w 0.42 um, l 0.5 um and two fingers, `pfet_pair_w7_l4_f4_d1` for a pfet pair of four fingers a side and one dummy at each end, and `nfet_mirror_w4_l2_r1to4_d1` for an nfet mirror of ratio 1:4.
 
 | View | File |
 |---|---|
