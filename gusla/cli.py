@@ -10,6 +10,10 @@ from gusla.sweep import SweepError, read_sweep
 DEFAULT_CASES = "tests/cases/primitives.toml"
 DEFAULT_CONFIG = "signoff/primitives.toml"
 
+# Damage the op-amp's input pair and load mirror sizes in the fault runs
+RING_FAULT_CELL = "pfet_pair_w7_l4_f4_d1"
+DUMMY_FAULT_CELL = "nfet_mirror_w4_l2_r1to1_d1"
+
 
 def primitives_config(cells, cases):
     """Return the text of the sign-off configuration that lists every cell of the sweep."""
@@ -34,6 +38,18 @@ deck = "benches/diffpair.sp"
 [[bench]]
 name = "mirror"
 deck = "benches/mirror.sp"
+
+[[fault]]
+name = "guard_ring_deleted"
+build = ".venv/bin/python tests/faults/delete_guard_ring.py build/gds/{RING_FAULT_CELL}.gds"
+command = ".venv/bin/python -m gusla.cli check build/gds/{RING_FAULT_CELL}.gds"
+says = "pfet gate not enclosed by a closed ntap ring"
+
+[[fault]]
+name = "dummy_deleted"
+build = ".venv/bin/python tests/faults/delete_end_dummy.py build/gds/{DUMMY_FAULT_CELL}.gds"
+command = ".venv/bin/python -m gusla.cli check build/gds/{DUMMY_FAULT_CELL}.gds"
+says = "mirror row's left end gate is not a dummy"
 """
 
 

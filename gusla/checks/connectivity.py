@@ -6,21 +6,46 @@ import klayout.db as kdb
 
 from gusla import tech
 
-# Connect the layers from tap and diffusion up to met1
-STACK = (tech.TAP, tech.DIFF, tech.LICON, tech.LI1, tech.MCON, tech.MET1)
-JOINS = ((tech.TAP, tech.LICON), (tech.DIFF, tech.LICON), (tech.LICON, tech.LI1),
-         (tech.LI1, tech.MCON), (tech.MCON, tech.MET1))
+# Connect the layers from tap, diffusion and poly up to met2
+STACK = (tech.TAP, tech.DIFF, tech.POLY, tech.LICON, tech.LI1, tech.MCON, tech.MET1, tech.VIA1, tech.MET2)
+JOINS = ((tech.TAP, tech.LICON), (tech.DIFF, tech.LICON), (tech.POLY, tech.LICON), (tech.LICON, tech.LI1),
+         (tech.LI1, tech.MCON), (tech.MCON, tech.MET1), (tech.MET1, tech.VIA1), (tech.VIA1, tech.MET2))
+LABELS = ((tech.MET1_LABEL, tech.MET1), (tech.MET2_LABEL, tech.MET2))
 
 
 class ConnectivityError(Exception):
     """A layout whose nets can't be extracted."""
 
 
-def extract_nets(gds, cell_name):
-    """Return the nets of a cell from tap to met1, as {net name: number of shapes}.
+def connect_cell(layout, cell, stack=STACK):
+    """Extract the nets of a cell and return the extractor and its layers by (layer, datatype).
 
-    A net without a met1 label is named by KLayout ($1, $2 ...).  Diffusion runs on under
-    the gates, so a transistor's source and drain come out as one net.
+    stack names the layers to connect, a subset of STACK.  Diffusion runs on under the
+    gates and gate poly is not joined to it, so a gate is a net of its own and a
+    transistor's source and drain come out as one net.
+    """
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}_{layer[1]}") for layer in stack}
+    for region in layers.values():
+        extractor.connect(region)
+    for lower, upper in JOINS:
+        if lower in layers and upper in layers:
+            extractor.connect(layers[lower], layers[upper])
+
+    # Name the nets by their metal labels
+    for label, metal in LABELS:
+        if metal not in layers:
+            continue
+        texts = extractor.make_text_layer(layout.layer(*label), f"l{label[0]}_{label[1]}")
+        extractor.connect(layers[metal], texts)
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+def extract_nets(gds, cell_name):
+    """Return the nets of a cell from tap and poly to met2, as {net name: number of shapes}.
+
+    A net without a metal label is named by KLayout ($1, $2 ...).
     """
     path = Path(gds)
     if not path.is_file():
@@ -33,17 +58,7 @@ def extract_nets(gds, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise ConnectivityError(f"{path}: no cell named {cell_name}")
-
-    # Build the connectivity of the stack
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    layers = {layer: extractor.make_layer(layout.layer(*layer), f"l{layer[0]}_{layer[1]}") for layer in STACK}
-    labels = extractor.make_text_layer(layout.layer(*tech.MET1_LABEL), "met1_label")
-    for region in layers.values():
-        extractor.connect(region)
-    for lower, upper in JOINS:
-        extractor.connect(layers[lower], layers[upper])
-    extractor.connect(layers[tech.MET1], labels)
-    extractor.extract_netlist()
+    extractor, layers = connect_cell(layout, cell)
 
     # Count the shapes of each net
     circuit = extractor.netlist().circuit_by_name(cell_name)

@@ -1,0 +1,287 @@
+# Guard ring and dummy check
+
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from gusla import tech
+from gusla.checks.connectivity import STACK, connect_cell
+from gusla.primitives.row import BODY
+
+# Name the cell kinds as gusla names them
+NUMBER = r"\d+(?:p\d+)?"
+KINDS = (
+    ("transistor", re.compile(rf"(?P<type>nfet|pfet)_w{NUMBER}_l{NUMBER}_f\d+")),
+    ("ring", re.compile(rf"(?P<type>ptap|ntap)_ring_w{NUMBER}_h{NUMBER}")),
+    ("pair", re.compile(rf"(?P<type>nfet|pfet)_pair_w{NUMBER}_l{NUMBER}_f\d+_d(?P<dummies>\d+)")),
+    ("mirror", re.compile(rf"(?P<type>nfet|pfet)_mirror_w{NUMBER}_l{NUMBER}_r\d+to\d+_d(?P<dummies>\d+)")),
+)
+MATCHED_ROWS = ("pair", "mirror")
+
+# Give each transistor type its diffusion implant and the ring of its body
+DIFFUSION_IMPLANTS = {"nfet": tech.NSDM, "pfet": tech.PSDM}
+BODY_RINGS = {"nfet": "ptap", "pfet": "ntap"}
+RING_IMPLANTS = {"ptap": tech.PSDM, "ntap": tech.NSDM}
+
+# Leave diffusion out of the tie search, since it would join every net of a row across its gates
+TIE_STACK = tuple(layer for layer in STACK if layer != tech.DIFF)
+
+
+def plural(count, word, words=None):
+    """Write a count and a noun in the singular or plural."""
+    return f"{count} {word}" if count == 1 else f"{count} {words or word + 's'}"
+
+
+class CheckError(Exception):
+    """A file or cell that the check can't read or classify."""
+
+
+@dataclass(frozen=True)
+class Finding:
+    """One fault of a cell, at a point in um."""
+    cell: str
+    x: float
+    y: float
+    text: str
+
+    def line(self, path):
+        return f"{path}: {self.cell}: ({self.x:.3f}, {self.y:.3f}): {self.text}"
+
+
+@dataclass
+class Gate:
+    """One transistor gate: its polygon, its type and the diffusion it sits on."""
+    polygon: kdb.Polygon
+    type: str
+    diffusion: kdb.Polygon
+
+    @property
+    def region(self):
+        return kdb.Region(self.polygon)
+
+
+def classify(name):
+    """Return the kind of a cell, its type and its dummies a side from its name."""
+    for kind, pattern in KINDS:
+        found = pattern.fullmatch(name)
+        if found:
+            dummies = found.groupdict().get("dummies")
+            return kind, found.group("type"), int(dummies) if dummies else 0
+    raise CheckError(f"{name}: can't classify the cell: its name is none of "
+                     "nfet_/pfet_w.._l.._f.., ptap_/ntap_ring_.., nfet_/pfet_pair_.., nfet_/pfet_mirror_..")
+
+
+class CellLayers:
+    """The merged layers of one flattened cell, in database units."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+        self.found = {}
+
+    def __getitem__(self, layer):
+        if layer not in self.found:
+            index = self.layout.find_layer(*layer)
+            region = kdb.Region() if index is None else kdb.Region(self.cell.begin_shapes_rec(index))
+            region.merge()
+            self.found[layer] = region
+        return self.found[layer]
+
+    def point(self, box):
+        """Return the centre of a box in um."""
+        centre = box.center()
+        return centre.x * self.dbu, centre.y * self.dbu
+
+
+def find_gates(layers, name):
+    """Return every gate of a cell, poly over diffusion, with its type from the implant."""
+    gates = []
+    for polygon in (layers[tech.POLY] & layers[tech.DIFF]).each():
+        region = kdb.Region(polygon)
+        types = [kind for kind, implant in DIFFUSION_IMPLANTS.items() if (region - layers[implant]).is_empty()]
+        x, y = layers.point(polygon.bbox())
+        if len(types) != 1:
+            under = "both nsdm and psdm" if types else "neither nsdm nor psdm"
+            raise CheckError(f"{name}: can't classify the gate at ({x:.3f}, {y:.3f}): it lies under {under}")
+        diffusion = next(layers[tech.DIFF].interacting(region).each())
+        gates.append(Gate(polygon, types[0], diffusion))
+    gates.sort(key=lambda gate: (gate.polygon.bbox().left, gate.polygon.bbox().bottom))
+    return gates
+
+
+def ring_holes(layers, ring):
+    """Return the tap rings of one type and the area inside their holes.
+
+    A ring is a merged polygon of tap under the ring's implant that has a hole, so a cut
+    of any width leaves no ring.
+    """
+    tap = layers[tech.TAP] & layers[RING_IMPLANTS[ring]]
+    closed = kdb.Region([polygon for polygon in tap.each() if polygon.holes() > 0])
+    filled = kdb.Region([kdb.Polygon(list(polygon.each_point_hull())) for polygon in closed.each()])
+    return closed, filled - tap
+
+
+def check_rings(layers, name, gates):
+    """Report every gate whose diffusion lies outside a closed ring of its body type."""
+    findings = []
+    holes = {ring: ring_holes(layers, ring)[1] for ring in RING_IMPLANTS}
+    for gate in gates:
+        ring = BODY_RINGS[gate.type]
+        transistor = gate.region + kdb.Region(gate.diffusion)
+        if not (transistor - holes[ring]).is_empty():
+            x, y = layers.point(gate.polygon.bbox())
+            findings.append(Finding(name, x, y, f"{gate.type} gate not enclosed by a closed {ring} ring"))
+    return findings
+
+
+def body_tied_poly(layout, cell, layers, gate_type):
+    """Return the poly of every net that holds tap of the body ring's type or the body label."""
+    extractor, extracted = connect_cell(layout, cell, TIE_STACK)
+    body_tap = layers[tech.TAP] & layers[RING_IMPLANTS[BODY_RINGS[gate_type]]]
+    tied = kdb.Region()
+    for net in extractor.netlist().circuit_by_name(cell.name).each_net():
+        tap = extractor.shapes_of_net(net, extracted[tech.TAP], True)
+        if BODY in net.expanded_name().split(",") or not (tap & body_tap).is_empty():
+            tied += extractor.shapes_of_net(net, extracted[tech.POLY], True)
+    return tied
+
+
+def row_ends(row):
+    """Sort a row's gates along the row and name its two ends."""
+    xs = [gate.polygon.bbox().center().x for gate in row]
+    ys = [gate.polygon.bbox().center().y for gate in row]
+    if max(xs) - min(xs) >= max(ys) - min(ys):
+        return sorted(row, key=lambda gate: gate.polygon.bbox().center().x), ("left", "right")
+    return sorted(row, key=lambda gate: gate.polygon.bbox().center().y), ("bottom", "top")
+
+
+def check_dummies(layout, cell, layers, kind, gate_type, dummies, gates):
+    """Report every end of a matched row whose outer gates are not the named number of dummies.
+
+    A dummy is a gate whose poly is wired, through contacts and metal but not through
+    diffusion, to tap of its body type or to a metal label B.  The label keeps the
+    dummies known in a cell whose ring is gone, which the ring check reports.
+    """
+    findings = []
+    tied = body_tied_poly(layout, cell, layers, gate_type)
+
+    # Group the gates by their diffusion into rows
+    rows = {}
+    for gate in gates:
+        rows.setdefault(gate.diffusion, []).append(gate)
+    for row in rows.values():
+        ordered, names = row_ends(row)
+        dummy = [not tied.interacting(gate.region).is_empty() for gate in ordered]
+        if all(dummy):
+            x, y = layers.point(ordered[0].diffusion.bbox())
+            raise CheckError(f"{cell.name}: can't classify the {kind} row at ({x:.3f}, {y:.3f}): "
+                             "every gate is tied to the body")
+
+        # Count the dummies from each end
+        for end, flags, outer in ((names[0], dummy, ordered[0]), (names[1], dummy[::-1], ordered[-1])):
+            count = flags.index(False)
+            x, y = layers.point(outer.polygon.bbox())
+            if count == 0:
+                findings.append(Finding(cell.name, x, y, f"{kind} row's {end} end gate is not a dummy"))
+            elif count != dummies:
+                text = f"{kind} row's {end} end holds {plural(count, 'dummy', 'dummies')}, the name asks for {dummies}"
+                findings.append(Finding(cell.name, x, y, text))
+    return findings
+
+
+def check_cell(layout, cell):
+    """Return the findings of one cell and a short account of what passed.
+
+    Raises CheckError for a cell that can't be classified.
+    """
+    kind, named_type, dummies = classify(cell.name)
+    layers = CellLayers(layout, cell)
+    gates = find_gates(layers, cell.name)
+
+    # Require a gate of the named type in a transistor, pair or mirror
+    if kind != "ring":
+        if not gates:
+            raise CheckError(f"{cell.name}: can't classify the cell: a {kind} cell with no gate, poly over diffusion")
+        for gate in gates:
+            if gate.type != named_type:
+                x, y = layers.point(gate.polygon.bbox())
+                raise CheckError(f"{cell.name}: can't classify the gate at ({x:.3f}, {y:.3f}): "
+                                 f"an {gate.type} in a cell named {named_type}")
+    findings = check_rings(layers, cell.name, gates)
+    account = f"{plural(len(gates), 'gate')} in closed rings"
+
+    # Require a lone ring to be closed
+    if kind == "ring":
+        closed, _ = ring_holes(layers, named_type)
+        if closed.is_empty():
+            x, y = layers.point(cell.bbox())
+            findings.append(Finding(cell.name, x, y, f"no closed {named_type} ring"))
+        account = f"closed {named_type} ring"
+
+    # Count the dummies of a pair or mirror
+    if kind in MATCHED_ROWS:
+        findings += check_dummies(layout, cell, layers, kind, named_type, dummies, gates)
+        account += f", {plural(dummies, 'dummy', 'dummies')} at each end"
+    return findings, account
+
+
+def check_file(path):
+    """Return the findings, the errors and the passed cells of one GDS, cell by cell."""
+    # Read the layout
+    path = Path(path)
+    if not path.is_file():
+        return [], [f"{path}: no such file"], []
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0].removesuffix(" in Layout.read")
+        return [], [f"{path}: not a readable GDS: {reason}"], []
+    cells = sorted(layout.top_cells(), key=lambda cell: cell.name)
+    if not cells:
+        return [], [f"{path}: holds no cell"], []
+
+    # Check every top cell, so that one cell's error doesn't hide another's findings
+    findings, errors, passed = [], [], []
+    for cell in cells:
+        try:
+            found, account = check_cell(layout, cell)
+        except CheckError as error:
+            errors.append(f"{path}: {error}")
+            continue
+        findings += [finding.line(path) for finding in found]
+        if not found:
+            passed.append(f"{path}: {cell.name}: pass, {account}")
+    return findings, errors, passed
+
+
+def run_check(paths):
+    """Check every GDS, print one line per finding or error, and return the exit status.
+
+    Returns 0 when every cell passes, 1 on a finding and 2 on a file or cell that can't be
+    checked.
+    """
+    started = time.monotonic()
+    findings, errors, failed = 0, 0, 0
+
+    # Print each file's findings and passes, and its errors on stderr
+    for path in paths:
+        found, wrong, passed = check_file(path)
+        for line in found + passed:
+            print(line, flush=True)
+        for line in wrong:
+            print(f"gusla check: {line}", file=sys.stderr, flush=True)
+        findings += len(found)
+        errors += len(wrong)
+        failed += bool(found or wrong)
+    verdict = "fail" if findings or errors else "pass"
+    print(f"gusla check: {verdict}: {plural(findings, 'finding')} and {plural(errors, 'error')} in {failed} of "
+          f"{plural(len(paths), 'file')}, {time.monotonic() - started:.1f} s", flush=True)
+    if errors:
+        return 2
+    return 1 if findings else 0

@@ -1,0 +1,65 @@
+# Deliberate test bug: cut a gap in the tap ring
+
+import argparse
+import sys
+
+import klayout.db as kdb
+
+from gusla import tech
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Deliberate test bug: cut a gap of one grid step (5 nm) across "
+                                                 "one side of the tap ring of a flat one-cell GDS, in place.")
+    parser.add_argument("gds", help="layout to damage")
+    parser.add_argument("--side", choices=("left", "right", "bottom", "top"), default="left",
+                        help="side of the ring to cut (default left)")
+    arguments = parser.parse_args(argv)
+
+    # Read the one flat cell
+    layout = kdb.Layout()
+    try:
+        layout.read(arguments.gds)
+    except RuntimeError as error:
+        print(f"open_ring_gap: {arguments.gds}: can't read the layout: {error}", file=sys.stderr)
+        return 2
+    cells = list(layout.top_cells())
+    if len(cells) != 1:
+        print(f"open_ring_gap: {arguments.gds}: {len(cells)} top cells, expected one", file=sys.stderr)
+        return 2
+    cell = cells[0]
+    shapes = cell.shapes(layout.layer(*tech.TAP))
+    tap = kdb.Region(shapes).merged()
+
+    # Find the largest closed ring and its hole
+    rings = sorted((polygon for polygon in tap.each() if polygon.holes() > 0), key=lambda polygon: polygon.area())
+    if not rings:
+        print(f"open_ring_gap: {arguments.gds}: no closed tap ring", file=sys.stderr)
+        return 2
+    ring = rings[-1]
+    outer = ring.bbox()
+    hole = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+
+    # Cut one grid step across the chosen side, at its middle on the grid
+    step = round(tech.GRID / layout.dbu)
+    across_x = (hole.bottom + hole.top) // 2 // step * step
+    across_y = (hole.left + hole.right) // 2 // step * step
+    gaps = {"left": kdb.Box(outer.left, across_x, hole.left, across_x + step),
+            "right": kdb.Box(hole.right, across_x, outer.right, across_x + step),
+            "bottom": kdb.Box(across_y, outer.bottom, across_y + step, hole.bottom),
+            "top": kdb.Box(across_y, hole.top, across_y + step, outer.top)}
+    gap = gaps[arguments.side]
+    shapes.clear()
+    shapes.insert(tap - kdb.Region(gap))
+
+    # Write the damaged layout in place
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(arguments.gds, options)
+    print(f"open_ring_gap: {cell.name}: cut a {tech.GRID} um gap across the {arguments.side} side of the tap ring "
+          f"at ({gap.center().x * layout.dbu:.3f}, {gap.center().y * layout.dbu:.3f}) in {arguments.gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
