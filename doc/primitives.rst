@@ -224,3 +224,54 @@ inner edge, measured across the row and along it.
 
 A deleted ring, or a row whose end gate is not a dummy, is found by ``gusla
 check``, described below.
+
+Layout check
+------------
+
+``gusla check`` reads GDS files and reports every transistor that is not
+enclosed by a closed tap ring of its body type, and every pair or mirror row
+whose outermost gate at either end is not a dummy.
+
+.. code-block:: console
+
+   $ .venv/bin/gusla check build/gds/*.gds
+   build/gds/pfet_pair_w7_l4_f4_d1.gds: pfet_pair_w7_l4_f4_d1: pass, 10 gates in closed rings, 1 dummy at each end
+   ...
+   gusla check: pass: 0 findings and 0 errors in 0 of 46 files, 0.2 s
+
+It knows a cell's kind from its name, as Gusla writes it. A gate is poly over
+diffusion, an nfet under nsdm and a pfet under psdm. A ring is tap under its
+implant, psdm for ptap and nsdm for ntap, merged into one polygon with a hole.
+A cut of any width across the tap, even one 5 nm grid step, leaves no hole, so
+the ring counts as open. Each gate and its diffusion must lie inside the hole
+of a ring of its body type.
+
+In a pair or mirror a gate is a dummy if its poly is wired through contacts
+and metal, but not through diffusion, to tap of the body type or to a metal
+label B. Each end of the row must start with as many dummies as the name's
+``dN`` gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - every cell passes
+   * - 1
+     - at least one finding, one line each with the file, the cell and the
+       place in um
+   * - 2
+     - a missing or unreadable file, or a cell that it cannot classify,
+       on stderr
+
+The check looks only at tap geometry and the row ends. It does not check a
+ring's contacts or its link to B, the pfet's n-well, or a dummy in the middle
+of a row. Those are left to signoff's DRC and LVS.
+
+Two faults in ``signoff/primitives.toml`` damage a built GDS and require
+``gusla check`` to fail on it. ``guard_ring_deleted`` runs
+``tests/faults/delete_guard_ring.py`` on the input pair
+``pfet_pair_w7_l4_f4_d1``, and ``dummy_deleted`` runs
+``tests/faults/delete_end_dummy.py`` on the load mirror
+``nfet_mirror_w4_l2_r1to1_d1``.

@@ -58,4 +58,6 @@ Sizes are in um.
 
 `make pictures` draws a PNG of every cell into build/pictures, in the kit's KLayout colours. The drawing of each primitive is described in doc/primitives.rst.
 
+`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type and every pair or mirror row that does not end in dummies. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
+
 The cells that are built and signed off are the sweep in `tests/cases/primitives.toml`. To add a cell, add it to the sweep. `gusla build` generates `signoff/primitives.toml` from the sweep, so you never edit that file by hand. `make clean` removes build/.
