@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test pictures clean
+.PHONY: all test pictures decks clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -26,6 +26,10 @@ test: all
 # Draw a picture of every cell
 pictures: all
 	$(PYTHON) -m gusla.cli pictures
+
+# Write the bench decks from the sweep
+decks: $(PYTHON)
+	$(PYTHON) benches/make_decks.py
 
 # Remove the generated views
 clean:

@@ -168,8 +168,8 @@ inner_width = 20
 inner_height = 10
 
 # Differential pairs of both types at a small and a large size, at 2 and 4 fingers a side,
-# and the smallest legal pair.  pfet_pair_w7_l4_f4 is the op-amp's input pair size, 112 um2
-# of gate a side.
+# the smallest legal pair, and the largest that the ring's latch-up reach allows at L 1 um.
+# pfet_pair_w7_l4_f4 is the op-amp's input pair size, 112 um2 of gate a side.
 
 [[diffpair]]
 type = "nfet"
@@ -226,7 +226,14 @@ w = 7
 l = 4
 fingers = 4
 
-# Mirrors at ratios 1:1, 1:2, 1:4 and 2:3 of both types, and the smallest legal mirror.
+[[diffpair]]
+type = "pfet"
+w = 24.85
+l = 1
+fingers = 16
+
+# Mirrors at ratios 1:1, 1:2, 1:4 and 2:3 of both types, the smallest legal mirror and the
+# largest that the ring's latch-up reach allows at L 1 um.
 # nfet_mirror_w4_l2_r1to1 is the op-amp's first-stage load size at L 2 um.
 
 [[mirror]]
@@ -283,3 +290,9 @@ type = "pfet"
 w = 1
 l = 1
 ratio = [2, 3]
+
+[[mirror]]
+type = "nfet"
+w = 24.85
+l = 1
+ratio = [8, 8]
