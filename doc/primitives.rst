@@ -275,3 +275,47 @@ Two faults in ``signoff/primitives.toml`` damage a built GDS and require
 ``pfet_pair_w7_l4_f4_d1``, and ``dummy_deleted`` runs
 ``tests/faults/delete_end_dummy.py`` on the load mirror
 ``nfet_mirror_w4_l2_r1to1_d1``.
+
+Benches
+-------
+
+Signoff runs ``benches/diffpair.sp`` and ``benches/mirror.sp`` on the extracted
+cells at tt, ss_hot and ff_cold. ``benches/make_decks.py`` types both decks out
+from the sweep.
+
+The pair bench holds both gates at one voltage, |VGS| of 1.2 V, and both drains
+at half the supply, with source and body at the rail. It prints
+``imbalance_pct``, the magnitude of the difference of the two drain currents as
+a percentage of their mean. The mirror bench feeds the input 0.5 uA (nfet) or
+0.25 uA (pfet) for each square of the input's W/L, which keeps every size in
+moderate inversion, and holds the output at the input's voltage through a
+voltage-controlled source. It prints ``ratio_error_pct``, the magnitude of the
+output current's error against n/m times the input current.
+
+Each bench was run once on a test-only model whose answer is known by hand, in
+``tests/test_benches.py``. A pair model of 2 fingers against 3 prints 40 %, and
+a 1:4 mirror model drawn 1:3 prints 25 %.
+
+The worst figures of ``signoff run signoff/primitives.toml`` at commit ebbc524
+were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - pair_balance, 0.5 %
+     - 0.00027 % (pfet_pair_w7_l4_f2_d1)
+     - 0.00048 % (nfet_pair_w4_l2_f2_d1)
+     - 0.00048 % (pfet_pair_w7_l4_f2_d1)
+   * - mirror_ratio, 1 %
+     - 0.00042 % (pfet_mirror_w2_l1_r1to1_d1)
+     - 0.0074 % (nfet_mirror_w4_l2_r1to1_d1)
+     - 0.00045 % (pfet_mirror_w2_l1_r1to1_d1)
+
+The extracted fingers of a row are alike, so what is left is small. The worst
+mirror figure is at 125 C, where the junction leakage of the input's extra
+diffusion is largest. That cause is inferred from where the figure appears and
+was not simulated apart.

@@ -58,6 +58,17 @@ Sizes are in um.
 
 `make pictures` draws a PNG of every cell into build/pictures, in the kit's KLayout colours. The drawing of each primitive is described in doc/primitives.rst.
 
-`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type and every pair or mirror row that does not end in dummies. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
-
 The cells that are built and signed off are the sweep in `tests/cases/primitives.toml`. To add a cell, add it to the sweep. `gusla build` generates `signoff/primitives.toml` from the sweep, so you never edit that file by hand. `make clean` removes build/.
+
+## Benches
+
+The benches in `benches/` are ngspice decks that signoff runs on the extracted cells at each corner of the specification. `benches/make_decks.py` types them out from the sweep, one block for each cell. After you change the sweep, run `make decks` and commit the decks with it.
+
+| Bench | Figure | What it measures |
+|---|---|---|
+| benches/diffpair.sp | imbalance_pct | difference of the two drain currents of every pair as a percentage of their mean, gates at one voltage and drains at another |
+| benches/mirror.sp | ratio_error_pct | error of every mirror's output current against n/m times its input current, both drains at one voltage |
+
+## Layout check
+
+`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type and every pair or mirror row that does not end in dummies. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
