@@ -13,7 +13,6 @@ SOURCE = "S"
 BODY = "B"
 DUMMY = "dummy"
 MAX_DUMMIES = 4
-MAX_GATES = 64
 
 # Keep a gate strap clear of the ends of the gates that turn the other way
 STRAP_GAP = max(tech.rule("hv.poly.2"), POLY_END + tech.rule("poly.2"))
@@ -129,9 +128,6 @@ class Row:
         self.tie_up = tie_up
         self.upper_drain = upper_drain
         self.gate_to_drain = gate_to_drain
-        if len(self.sequence) + 2 * dummies > MAX_GATES:
-            raise ValueError(f"{len(self.sequence)} fingers and {2 * dummies} dummies make "
-                             f"{len(self.sequence) + 2 * dummies} gates: allowed at most {MAX_GATES}")
         active = drain_columns(self.sequence, drains)
         self.columns = [active[0]] * dummies + active + [active[-1]] * dummies
 
