@@ -98,6 +98,21 @@ def test_deleted_end_dummy_fails(built, tmp_path, capsys, name, end):
     assert lines[0].endswith(f"{kind} row's {end} end gate is not a dummy")
 
 
+def test_finding_place_against_hand_sum(built, tmp_path, capsys):
+    print(f"deleting the left dummy of {LOAD_MIRROR} and placing the finding by hand")
+    path = damage("delete_end_dummy", built[LOAD_MIRROR], tmp_path, "--end", "left")
+    status, out, _ = check(capsys, path)
+    assert status == 1
+
+    # Sum the drawing rules from the cell's lower left corner to the first input gate's centre.
+    # Across: hvi 0.18, ring 0.41, tap to diffusion 0.37, end column 0.285, dummy gate 2 and
+    # inner column 0.28, half a gate 1.  Up: hvi 0.18, ring 0.41, met1 space 0.14, source bus
+    # 0.34, met1 space 0.14, dummy strap 0.33, strap gap 0.37, half the finger width 2.
+    x = 0.18 + 0.41 + 0.37 + 0.285 + 2 + 0.28 + 1
+    y = 0.18 + 0.41 + 0.14 + 0.34 + 0.14 + 0.33 + 0.37 + 2
+    assert findings(out) == [f"{path}: {LOAD_MIRROR}: ({x:.3f}, {y:.3f}): mirror row's left end gate is not a dummy"]
+
+
 @pytest.mark.parametrize("name", [WIDE_DUMMY_PAIR, WIDE_DUMMY_MIRROR])
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_one_of_two_end_dummies_deleted_fails(built, tmp_path, capsys, name, end):
