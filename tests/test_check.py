@@ -85,17 +85,21 @@ def test_deleted_ring_fails(built, tmp_path, capsys, name, says):
     assert "dummy" not in out
 
 
-@pytest.mark.parametrize("name", [INPUT_PAIR, LOAD_MIRROR, "pfet_mirror_w1_l1_r2to3_d1", "nfet_pair_w0p42_l0p5_f2_d1"])
+@pytest.mark.parametrize("name, says", [
+    (INPUT_PAIR, "gate is not a dummy"), (LOAD_MIRROR, "gate is not a dummy"),
+    ("pfet_mirror_w1_l1_r2to3_d1", "gate is not a dummy"), ("nfet_pair_w0p42_l0p5_f2_d1", "gate is not a dummy"),
+    (WIDE_DUMMY_PAIR, "holds 1 dummy, the name asks for 2"), (WIDE_DUMMY_MIRROR, "holds 1 dummy, the name asks for 2"),
+])
 @pytest.mark.parametrize("end", ["left", "right"])
-def test_deleted_end_dummy_fails(built, tmp_path, capsys, name, end):
-    print(f"deleting the {end} end dummy of {name}")
+def test_deleted_end_dummy_fails(built, tmp_path, capsys, name, says, end):
+    print(f"deleting the outer {end} dummy of {name}")
     kind = "pair" if "_pair_" in name else "mirror"
     path = damage("delete_end_dummy", built[name], tmp_path, "--end", end)
     status, out, _ = check(capsys, path)
     assert status == 1
     lines = findings(out)
     assert len(lines) == 1 and lines[0].startswith(f"{path}: {name}: (")
-    assert lines[0].endswith(f"{kind} row's {end} end gate is not a dummy")
+    assert lines[0].endswith(f"{kind} row's {end} end {says}")
 
 
 def test_finding_place_against_hand_sum(built, tmp_path, capsys):
@@ -111,19 +115,6 @@ def test_finding_place_against_hand_sum(built, tmp_path, capsys):
     x = 0.18 + 0.41 + 0.37 + 0.285 + 2 + 0.28 + 1
     y = 0.18 + 0.41 + 0.14 + 0.34 + 0.14 + 0.33 + 0.37 + 2
     assert findings(out) == [f"{path}: {LOAD_MIRROR}: ({x:.3f}, {y:.3f}): mirror row's left end gate is not a dummy"]
-
-
-@pytest.mark.parametrize("name", [WIDE_DUMMY_PAIR, WIDE_DUMMY_MIRROR])
-@pytest.mark.parametrize("end", ["left", "right"])
-def test_one_of_two_end_dummies_deleted_fails(built, tmp_path, capsys, name, end):
-    print(f"deleting the outer {end} dummy of {name}, which has two a side")
-    kind = "pair" if "_pair_" in name else "mirror"
-    path = damage("delete_end_dummy", built[name], tmp_path, "--end", end)
-    status, out, _ = check(capsys, path)
-    assert status == 1
-    lines = findings(out)
-    assert len(lines) == 1 and lines[0].startswith(f"{path}: {name}: (")
-    assert lines[0].endswith(f"{kind} row's {end} end holds 1 dummy, the name asks for 2")
 
 
 @pytest.mark.parametrize("name, side", [
