@@ -31,6 +31,9 @@ def built(sweep, tmp_path_factory):
 
 def load_fault(name):
     """Load a fault script as a module, so that tests run it without a new interpreter."""
+    # Put the scripts' folder on the path, as running one does, for their shared flat_cell module
+    if str(FAULTS) not in sys.path:
+        sys.path.insert(0, str(FAULTS))
     spec = importlib.util.spec_from_file_location(f"fault_{name}", FAULTS / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -7,17 +7,7 @@ import klayout.db as kdb
 
 from gusla import tech
 
-
-def layer_region(layout, cell, layer):
-    """Return the shapes of one layer of a flat cell as a merged region."""
-    return kdb.Region(cell.shapes(layout.layer(*layer))).merged()
-
-
-def replace_layer(layout, cell, layer, region):
-    """Put a region in place of a layer's shapes."""
-    shapes = cell.shapes(layout.layer(*layer))
-    shapes.clear()
-    shapes.insert(region)
+from flat_cell import layer_region, read_flat_cell, replace_layer
 
 
 def main(argv=None):
@@ -29,20 +19,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Read the one flat cell
-    layout = kdb.Layout()
-    try:
-        layout.read(arguments.gds)
-    except RuntimeError as error:
-        print(f"delete_end_dummy: {arguments.gds}: can't read the layout: {error}", file=sys.stderr)
+    found = read_flat_cell(arguments.gds, "delete_end_dummy")
+    if found is None:
         return 2
-    cells = list(layout.top_cells())
-    if len(cells) != 1:
-        print(f"delete_end_dummy: {arguments.gds}: {len(cells)} top cells, expected one", file=sys.stderr)
-        return 2
-    cell = cells[0]
-    poly, diff = layer_region(layout, cell, tech.POLY), layer_region(layout, cell, tech.DIFF)
-    licon, li1, tap = (kdb.Region(cell.shapes(layout.layer(*tech.LICON))), layer_region(layout, cell, tech.LI1),
-                       layer_region(layout, cell, tech.TAP))
+    layout, cell = found
+    poly, diff = layer_region(layout, cell, tech.POLY).merged(), layer_region(layout, cell, tech.DIFF).merged()
+    licon = layer_region(layout, cell, tech.LICON)
+    li1, tap = layer_region(layout, cell, tech.LI1).merged(), layer_region(layout, cell, tech.TAP).merged()
 
     # Find the end gate of the row, left to right
     gates = sorted((poly & diff).each(), key=lambda gate: gate.bbox().center().x)

@@ -7,17 +7,7 @@ import klayout.db as kdb
 
 from gusla import tech
 
-
-def layer_region(layout, cell, layer):
-    """Return the shapes of one layer of a flat cell as a region."""
-    return kdb.Region(cell.shapes(layout.layer(*layer)))
-
-
-def replace_layer(layout, cell, layer, region):
-    """Put a region in place of a layer's shapes."""
-    shapes = cell.shapes(layout.layer(*layer))
-    shapes.clear()
-    shapes.insert(region)
+from flat_cell import layer_region, read_flat_cell, replace_layer
 
 
 def main(argv=None):
@@ -28,17 +18,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Read the one flat cell
-    layout = kdb.Layout()
-    try:
-        layout.read(arguments.gds)
-    except RuntimeError as error:
-        print(f"delete_guard_ring: {arguments.gds}: can't read the layout: {error}", file=sys.stderr)
+    found = read_flat_cell(arguments.gds, "delete_guard_ring")
+    if found is None:
         return 2
-    cells = list(layout.top_cells())
-    if len(cells) != 1:
-        print(f"delete_guard_ring: {arguments.gds}: {len(cells)} top cells, expected one", file=sys.stderr)
-        return 2
-    cell = cells[0]
+    layout, cell = found
     tap = layer_region(layout, cell, tech.TAP)
     if tap.is_empty():
         print(f"delete_guard_ring: {arguments.gds}: no tap to delete", file=sys.stderr)

@@ -7,6 +7,8 @@ import klayout.db as kdb
 
 from gusla import tech
 
+from flat_cell import read_flat_cell
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Deliberate test bug: cut a gap of one grid step (5 nm) across "
@@ -17,17 +19,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Read the one flat cell
-    layout = kdb.Layout()
-    try:
-        layout.read(arguments.gds)
-    except RuntimeError as error:
-        print(f"open_ring_gap: {arguments.gds}: can't read the layout: {error}", file=sys.stderr)
+    found = read_flat_cell(arguments.gds, "open_ring_gap")
+    if found is None:
         return 2
-    cells = list(layout.top_cells())
-    if len(cells) != 1:
-        print(f"open_ring_gap: {arguments.gds}: {len(cells)} top cells, expected one", file=sys.stderr)
-        return 2
-    cell = cells[0]
+    layout, cell = found
     shapes = cell.shapes(layout.layer(*tech.TAP))
     tap = kdb.Region(shapes).merged()
 
