@@ -135,7 +135,8 @@ class Drawing:
 
 def label_layers(layer):
     """Return the pin and label purposes of a metal layer."""
-    return {tech.MET1: (tech.MET1_PIN, tech.MET1_LABEL), tech.MET2: (tech.MET2_PIN, tech.MET2_LABEL)}[layer]
+    return {tech.MET1: (tech.MET1_PIN, tech.MET1_LABEL), tech.MET2: (tech.MET2_PIN, tech.MET2_LABEL),
+            tech.MET3: (tech.MET3_PIN, tech.MET3_LABEL), tech.MET4: (tech.MET4_PIN, tech.MET4_LABEL)}[layer]
 
 
 def box_in_units(box, scale):
@@ -144,7 +145,7 @@ def box_in_units(box, scale):
                    round(box.right * scale), round(box.top * scale))
 
 
-LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2"}
+LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2", tech.MET3: "met3", tech.MET4: "met4"}
 
 
 @dataclass(frozen=True)
@@ -212,7 +213,7 @@ class Primitive:
             return path.read_bytes()
 
     def lef(self):
-        """Return the LEF abstract: the outline, the pins and every li1, met1 and met2 shape."""
+        """Return the LEF abstract: the outline, the pins and every shape on li1 to met4."""
         drawing = self.drawing()
         outline = drawing.extent()
         lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',

@@ -22,6 +22,17 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+CAPM = (89, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
+RPM = (86, 20)
+POLY_RESISTOR = (66, 13)
 
 # Devices of the kit
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -67,6 +78,29 @@ RULES = {
     "m2.5": 0.085,          # met2 enclosure of via on two adjacent sides
     "hvntm.3": 0.185,       # hvntm enclosure of n+ diff inside hvi
     "hvntm.6a": 0.185,      # hvntm to p+ tap
+    "via2.1a": 0.20,        # via2 size
+    "via2.2": 0.20,         # via2 spacing
+    "via2.4": 0.04,         # met2 enclosure of via2
+    "via2.5": 0.085,        # met3 enclosure of via2 on two adjacent sides
+    "m3.1": 0.30,           # met3 width
+    "m3.2": 0.30,           # met3 spacing
+    "m3.4": 0.065,          # met3 enclosure of via2
+    "via3.1": 0.20,         # via3 size
+    "via3.2": 0.20,         # via3 spacing
+    "via3.4": 0.06,         # met3 enclosure of via3
+    "via3.5": 0.09,         # met3 enclosure of via3 on two adjacent sides
+    "m4.1": 0.30,           # met4 width
+    "m4.2": 0.30,           # met4 spacing
+    "m4.3": 0.065,          # met4 enclosure of via3
+    "capm.1": 1.00,         # capm width
+    "capm.2a": 0.84,        # capm spacing
+    "capm.2b": 1.20,        # spacing of bottom plates
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.4": 0.14,         # capm enclosure of via3
+    "capm.5": 0.14,         # capm to via3 outside it
+    "capm.11": 0.50,        # capm to met3 that does not hold it
+    "rpm.1a": 1.27,         # rpm width
+    "rpm.2": 0.84,          # rpm spacing
 }
 
 # Device limits of the kit's g5v0d10v5 models (um)
