@@ -1,5 +1,6 @@
 # Primitive base and drawing helpers
 
+import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -39,6 +40,31 @@ def require_on_grid(field, value, allowed):
     """Reject a size off the 5 nm drawing grid."""
     if abs(tech.snap(value) - value) > 1e-9:
         raise ValueError(f"{field} = {value!r} is off the {tech.GRID} um grid: allowed {allowed}")
+
+
+def require_named_counts(field, value, allowed, most, kind):
+    """Return one to most (name, count) pairs as a tuple of tuples, or raise ValueError.
+
+    A TOML list of lists is taken too.  Names are upper-case letters, each used once, and
+    counts are whole numbers from 1.
+    """
+    if not isinstance(value, (list, tuple)) or not 1 <= len(value) <= most:
+        raise ValueError(f"{field} = {value!r} is not one {'or two ' if most == 2 else ''}pairs: allowed {allowed}")
+    pairs = []
+    for pair in value:
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise ValueError(f"{field} = {value!r} holds {pair!r}, which is not a pair: allowed {allowed}")
+        name, count = pair
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Z]+", name):
+            raise ValueError(f"{field} = {value!r} names a {kind} {name!r}: allowed {allowed}")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"{field} = {value!r} gives {name} {count!r} units: allowed {allowed}")
+        pairs.append((name, count))
+    names = [name for name, _ in pairs]
+    for name in names:
+        if names.count(name) > 1:
+            raise ValueError(f"{field} = {value!r} uses the name {name} twice: allowed {allowed}")
+    return tuple(pairs)
 
 
 @dataclass(frozen=True)
@@ -86,6 +112,7 @@ class Drawing:
     def __init__(self):
         self.shapes = {}
         self.pins = []
+        self.labels = []
 
     def add(self, layer, box):
         """Add one rectangle, snapped to the grid."""
@@ -107,6 +134,10 @@ class Drawing:
         """Mark a metal rectangle as a port."""
         self.pins.append((port, layer, self.add(layer, box)))
 
+    def label(self, name, layer, box):
+        """Name the net of a metal rectangle with a text label, without a pin."""
+        self.labels.append((name, layer, box))
+
     def extent(self, layers=None):
         """Bounding box of the given layers, or of all."""
         boxes = [box for layer, found in self.shapes.items()
@@ -123,6 +154,7 @@ class Drawing:
         for layer, boxes in other.shapes.items():
             self.shapes.setdefault(layer, []).extend(boxes)
         self.pins.extend(other.pins)
+        self.labels.extend(other.labels)
 
     def moved(self, dx, dy):
         """Return a copy shifted by dx, dy."""
@@ -130,6 +162,7 @@ class Drawing:
         for layer, boxes in self.shapes.items():
             shifted.shapes[layer] = [box.moved(dx, dy) for box in boxes]
         shifted.pins = [(port, layer, box.moved(dx, dy)) for port, layer, box in self.pins]
+        shifted.labels = [(name, layer, box.moved(dx, dy)) for name, layer, box in self.labels]
         return shifted
 
 
@@ -196,6 +229,10 @@ class Primitive:
             cell.shapes(layout.layer(*pin_layer)).insert(shape)
             centre = shape.center()
             cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))
+        for name, layer, box in drawing.labels:
+            _, text_layer = label_layers(layer)
+            centre = box_in_units(box, scale).center()
+            cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(name, kdb.Trans(centre.x, centre.y)))
         return cell
 
     def gds(self):

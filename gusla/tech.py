@@ -101,6 +101,13 @@ RULES = {
     "capm.11": 0.50,        # capm to met3 that does not hold it
     "rpm.1a": 1.27,         # rpm width
     "rpm.2": 0.84,          # rpm spacing
+    "rpm.3": 0.20,          # rpm enclosure of a precision resistor
+    "rpm.4": 0.11,          # psdm enclosure of a precision resistor
+    "rpm.5": 0.095,         # npc enclosure of a precision resistor
+    "poly.9": 0.48,         # poly resistor to poly, diff or tap
+    "licon.1b": 0.19,       # width of a slotted contact on a precision resistor
+    "licon.1c": 2.00,       # length of a slotted contact on a precision resistor
+    "licon.2c": 0.51,       # spacing of slotted contacts side by side
 }
 
 # Device limits of the kit's g5v0d10v5 models (um)

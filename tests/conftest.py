@@ -1,5 +1,7 @@
 # Shared test fixtures
 
+import os
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -8,6 +10,7 @@ import pytest
 from gusla import tech
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT_MODELS = Path("sky130A/libs.tech/combined/continuous")
 SWEEP = ROOT / "tests" / "cases" / "primitives.toml"
 
 
@@ -94,3 +97,14 @@ def read_gates(layout):
             nets[name] = net.expanded_name() if net else None
         gates.append(dict(nets, x=box.center().x * dbu, area=polygon.area() * dbu * dbu))
     return gates
+
+
+def kit_parameter(file, name):
+    """Return the nominal value of a kit parameter, the number before its corner term."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set, so the kit's model parameters can't be found")
+    path = Path(pdk) / KIT_MODELS / file
+    found = re.search(rf"^\.param {name} = \{{([-+0-9.eE]+)\+corner_factor", path.read_text(), re.M)
+    assert found, f"{path} has no nominal value of {name}"
+    return float(found.group(1))

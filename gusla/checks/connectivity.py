@@ -42,6 +42,30 @@ def connect_cell(layout, cell, stack=STACK):
     return extractor, layers
 
 
+def connect_plates(layout, cell):
+    """Extract the MIM plate nets of a cell and return the extractor and its capm and met3 layers.
+
+    Via3 over capm joins a top plate to met4, and via3 off capm joins met3 to met4.  The
+    nets take the names of the labels on met3 and met4.
+    """
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    capm, via3, met3, met4 = (extractor.make_layer(layout.layer(*layer), f"l{layer[0]}_{layer[1]}")
+                              for layer in (tech.CAPM, tech.VIA3, tech.MET3, tech.MET4))
+    top_via, bottom_via = via3 & capm, via3 - capm
+    extractor.register(top_via, "top_via")
+    extractor.register(bottom_via, "bottom_via")
+    for region in (capm, met3, met4, top_via, bottom_via):
+        extractor.connect(region)
+    for lower, upper in ((capm, top_via), (top_via, met4), (met3, bottom_via), (bottom_via, met4)):
+        extractor.connect(lower, upper)
+
+    # Name the nets by their metal labels
+    for metal, label in ((met3, tech.MET3_LABEL), (met4, tech.MET4_LABEL)):
+        extractor.connect(metal, extractor.make_text_layer(layout.layer(*label), f"l{label[0]}_{label[1]}"))
+    extractor.extract_netlist()
+    return extractor, capm, met3
+
+
 def extract_nets(gds, cell_name):
     """Return the nets of a cell from tap and poly to met2, as {net name: number of shapes}.
 
