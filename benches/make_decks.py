@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 from gusla.primitives.diffpair import DiffPair
+from gusla.primitives.mim import MimArray
 from gusla.primitives.mirror import Mirror
+from gusla.primitives.resistor import ResistorArray
 from gusla.sweep import SweepError, read_sweep
 
 DEFAULT_CASES = "tests/cases/primitives.toml"
@@ -16,6 +18,12 @@ GATE_SOURCE = 1.2
 
 # Feed each mirror this input current in A per square of its input W/L
 CURRENT_PER_SQUARE = {"nfet": 0.5e-6, "pfet": 0.25e-6}
+
+# Read each capacitor at this frequency in Hz
+MIM_FREQUENCY = 1e6
+
+# Force this current in A through every resistor
+RESISTOR_CURRENT = 10e-6
 
 
 def header(title, cases):
@@ -108,10 +116,119 @@ def mirror_deck(mirrors, cases):
     return "\n".join(lines) + "\n"
 
 
+def worst_lines(errors):
+    """Return control lines that set ratio_error_pct to the largest of the named errors."""
+    lines = [f"let ratio_error_pct = {errors[0]}"]
+    for error in errors[1:]:
+        lines += [f"if {error} > ratio_error_pct", f"let ratio_error_pct = {error}", "end"]
+    return lines + ["print ratio_error_pct"]
+
+
+def mim_deck(arrays, cases):
+    """Return the text of the MIM array bench, one block per array and capacitor."""
+    units = {}
+    for array in arrays:
+        if (array.rows, array.columns) == (1, 1) and len(array.capacitors) == 1 and not array.ring:
+            units.setdefault((array.w, array.l), array)
+    for array in arrays:
+        if (array.w, array.l) not in units:
+            raise SweepError(f"{cases}: {array.name} has no 1 x 1 array of its unit size in the sweep to compare with")
+
+    lines = header("MIM capacitor array testbench", cases)
+    lines += [
+        "* Drive one capacitor's top plate with 1 V AC, hold its bottom plate at 0 V through an",
+        "* ammeter and every other port at 0 V, and read C = |I|/(2 pi f). Print, once for each array,",
+        "* 100*|C/(n*Cunit) - 1| in % for its worse capacitor, where n is the capacitor's unit count",
+        "* and Cunit is the 1 x 1 array of the same unit size.",
+        "",
+        "* Drive every top plate from one source",
+        "Vdrive drive 0 0 ac 1",
+    ]
+    instances = []
+    for array in arrays:
+        for name, count in array.capacitors:
+            number = len(instances) + 1
+            nets = []
+            for other, _ in array.capacitors:
+                nets += ["drive", f"sense_{number}"] if other == name else ["0", "0"]
+            instances.append((array, name, count, number))
+            lines += [
+                "",
+                f"* {array.name}: capacitor {name}, {count} units",
+                f"Xarray_{number} {' '.join(nets)} {array.name}",
+                f"Vsense_{number} sense_{number} 0 0",
+            ]
+    reference = {key: next(number for cell, _, _, number in instances if cell is unit)
+                 for key, unit in units.items()}
+    lines += ["", ".control", f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}"]
+    for array in arrays:
+        unit = reference[(array.w, array.l)]
+        errors = []
+        lines += ["", f"* Print {array.name}"]
+        for cell, name, count, number in instances:
+            if cell is not array:
+                continue
+            lines += [
+                f"let capacitance_{number} = mag(i(vsense_{number}))/({2 * 3.141592653589793 * MIM_FREQUENCY:.10g})",
+                f"let femtofarads_{number} = 1e15*capacitance_{number}",
+                f"echo {array.name}: {name} $&femtofarads_{number} fF in {count} unit{'s' if count > 1 else ''}",
+                f"let error_{number} = 100*abs(capacitance_{number}/({count}*capacitance_{unit}) - 1)",
+            ]
+            errors.append(f"error_{number}")
+        lines += worst_lines(errors)
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def resarray_deck(arrays, cases):
+    """Return the text of the resistor array bench, one block per array."""
+    lines = header("Resistor array testbench", cases)
+    lines += [
+        f"* Force {RESISTOR_CURRENT * 1e6:g} uA through every resistor of an array from its first port to its",
+        "* second, which is held at 0 V with the ring. Read one unit as the drop across the first",
+        "* unit of the array's first resistor, and print, once for each array, 100*|V/(n*Vunit) - 1|",
+        "* in % for its worse resistor, where n is the resistor's unit count.",
+    ]
+    for number, array in enumerate(arrays, start=1):
+        nets = []
+        for name, _ in array.resistors:
+            nets += [f"force_{number}_{name.lower()}", "0"]
+        lines += ["", f"* {array.name}", f"Xarray_{number} {' '.join(nets)} 0 {array.name}"]
+        for name, _ in array.resistors:
+            lines.append(f"Iforce_{number}_{name.lower()} 0 force_{number}_{name.lower()} {RESISTOR_CURRENT:g}")
+    lines += ["", ".control", "op"]
+    for number, array in enumerate(arrays, start=1):
+        first, count = array.resistors[0]
+        inner = f"v(xarray_{number}.{first.lower()}_1)" if count > 1 else "0"
+        lines += [
+            "",
+            f"* Print {array.name}",
+            f"let unit_{number} = v(force_{number}_{first.lower()}) - {inner}",
+            f"let ohms_{number} = unit_{number}/{RESISTOR_CURRENT:g}",
+            f"echo {array.name}: unit $&ohms_{number} Ohm",
+        ]
+        errors = []
+        for name, count in array.resistors:
+            error = f"error_{number}_{name.lower()}"
+            lines.append(f"let {error} = 100*abs(v(force_{number}_{name.lower()})/({count}*unit_{number}) - 1)")
+            errors.append(error)
+        lines += worst_lines(errors)
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+BENCHES = (
+    (DiffPair, "diffpair", diffpair_deck),
+    (Mirror, "mirror", mirror_deck),
+    (MimArray, "mim", mim_deck),
+    (ResistorArray, "resarray", resarray_deck),
+)
+
+
 def decks(cells, cases):
-    """Return {file name: text} of both benches, or raise SweepError for a sweep that lacks a kind."""
+    """Return {file name: text} of every bench, or raise SweepError for a sweep that lacks a kind."""
     found = {}
-    for kind, name, write in ((DiffPair, "diffpair", diffpair_deck), (Mirror, "mirror", mirror_deck)):
+    for kind, name, write in BENCHES:
         chosen = [cell for cell in cells if isinstance(cell, kind)]
         if not chosen:
             raise SweepError(f"{cases}: the sweep lists no {name}, so {name}.sp would measure nothing")
@@ -120,12 +237,12 @@ def decks(cells, cases):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the diffpair and mirror bench decks from the primitive sweep")
+    parser = argparse.ArgumentParser(description="write the primitive bench decks from the primitive sweep")
     parser.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
     parser.add_argument("--output", default=DEFAULT_OUTPUT, help=f"folder of the decks (default {DEFAULT_OUTPUT})")
     arguments = parser.parse_args(argv)
 
-    # Read the sweep and make both decks before writing either
+    # Read the sweep and make every deck before writing any
     try:
         texts = decks(read_sweep(arguments.cases), arguments.cases)
     except SweepError as error:

@@ -10,9 +10,11 @@ from gusla.sweep import SweepError, read_sweep
 DEFAULT_CASES = "tests/cases/primitives.toml"
 DEFAULT_CONFIG = "signoff/primitives.toml"
 
-# Damage the op-amp's input pair and load mirror sizes in the fault runs
+# Damage the op-amp's input pair, load mirror and resistor array sizes in the fault runs
 RING_FAULT_CELL = "pfet_pair_w7_l4_f4_d1"
 DUMMY_FAULT_CELL = "nfet_mirror_w4_l2_r1to1_d1"
+STRIP_FAULT_CELL = "res_w1p41_l10_rz4_rb20_d1"
+MIM_FAULT_CELL = "mim_w10_l10_2x4_a4_b4_ring"
 
 
 def primitives_config(cells, cases):
@@ -39,6 +41,14 @@ deck = "benches/diffpair.sp"
 name = "mirror"
 deck = "benches/mirror.sp"
 
+[[bench]]
+name = "mim"
+deck = "benches/mim.sp"
+
+[[bench]]
+name = "resarray"
+deck = "benches/resarray.sp"
+
 [[fault]]
 name = "guard_ring_deleted"
 build = ".venv/bin/python tests/faults/delete_guard_ring.py build/gds/{RING_FAULT_CELL}.gds"
@@ -50,6 +60,18 @@ name = "dummy_deleted"
 build = ".venv/bin/python tests/faults/delete_end_dummy.py build/gds/{DUMMY_FAULT_CELL}.gds"
 command = ".venv/bin/python -m gusla.cli check build/gds/{DUMMY_FAULT_CELL}.gds"
 says = "mirror row's left end gate is not a dummy"
+
+[[fault]]
+name = "end_strip_deleted"
+build = ".venv/bin/python tests/faults/delete_end_strip.py build/gds/{STRIP_FAULT_CELL}.gds"
+command = ".venv/bin/python -m gusla.cli check build/gds/{STRIP_FAULT_CELL}.gds"
+says = "resistor row's left end strip is not a dummy"
+
+[[fault]]
+name = "ring_dummy_deleted"
+build = ".venv/bin/python tests/faults/delete_ring_unit.py build/gds/{MIM_FAULT_CELL}.gds"
+command = ".venv/bin/python -m gusla.cli check build/gds/{MIM_FAULT_CELL}.gds"
+says = "MIM array's ring lacks a dummy unit"
 """
 
 

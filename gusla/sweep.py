@@ -6,8 +6,10 @@ from pathlib import Path
 
 from gusla.primitives.diffpair import DiffPair
 from gusla.primitives.guardring import GuardRing
+from gusla.primitives.mim import MimArray
 from gusla.primitives.mirror import Mirror
 from gusla.primitives.mos import Mos
+from gusla.primitives.resistor import ResistorArray
 
 # Name each kind's class, its keys and the keys that may be left out
 KINDS = {
@@ -15,6 +17,8 @@ KINDS = {
     "guard_ring": (GuardRing, ("type", "inner_width", "inner_height"), ()),
     "diffpair": (DiffPair, ("type", "w", "l", "fingers", "dummies"), ("fingers", "dummies")),
     "mirror": (Mirror, ("type", "w", "l", "ratio", "dummies"), ("ratio", "dummies")),
+    "resistor_array": (ResistorArray, ("w", "l", "resistors", "dummies"), ("dummies",)),
+    "mim_array": (MimArray, ("w", "l", "rows", "columns", "capacitors", "ring"), ("capacitors", "ring")),
 }
 
 

@@ -20,6 +20,11 @@ LOAD_MIRROR = "nfet_mirror_w4_l2_r1to1_d1"
 WIDE_DUMMY_PAIR = "nfet_pair_w4_l2_f4_d2"
 WIDE_DUMMY_MIRROR = "nfet_mirror_w1_l3_r2to3_d2"
 
+# Name the op-amp's resistor array, a resistor array with two dummies a side and the matched MIM array
+RESISTOR_ARRAY = "res_w1p41_l10_rz4_rb20_d1"
+WIDE_DUMMY_RESISTOR = "res_w0p35_l0p51_r6_d2"
+MATCHED_MIM = "mim_w10_l10_2x4_a4_b4_ring"
+
 
 @pytest.fixture(scope="session")
 def built(sweep, tmp_path_factory):
@@ -103,6 +108,47 @@ def test_deleted_end_dummy_fails(built, tmp_path, capsys, name, says, end):
     lines = findings(out)
     assert len(lines) == 1 and lines[0].startswith(f"{path}: {name}: (")
     assert lines[0].endswith(f"{kind} row's {end} end {says}")
+
+
+@pytest.mark.parametrize("name, says", [
+    (RESISTOR_ARRAY, "strip is not a dummy"), ("res_w1p41_l10_r2_d1", "strip is not a dummy"),
+    (WIDE_DUMMY_RESISTOR, "holds 1 dummy, the name asks for 2"),
+])
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_deleted_end_strip_fails(built, tmp_path, capsys, name, says, end):
+    print(f"deleting the outer {end} strip of {name}")
+    path = damage("delete_end_strip", built[name], tmp_path, "--end", end)
+    status, out, _ = check(capsys, path)
+    assert status == 1
+    lines = findings(out)
+    assert len(lines) == 1 and lines[0].startswith(f"{path}: {name}: (")
+    assert lines[0].endswith(f"resistor row's {end} end {says}")
+
+
+def test_deleted_ring_of_resistor_array_fails(built, tmp_path, capsys):
+    print(f"deleting the ring of {RESISTOR_ARRAY}")
+    path = damage("delete_guard_ring", built[RESISTOR_ARRAY], tmp_path)
+    status, out, _ = check(capsys, path)
+    assert status == 1
+    assert "resistor strip not enclosed by a closed ptap ring" in out
+
+
+def test_deleted_ring_unit_fails(built, tmp_path, capsys):
+    print(f"deleting the lower left unit of {MATCHED_MIM}")
+    path = damage("delete_ring_unit", built[MATCHED_MIM], tmp_path)
+    status, out, _ = check(capsys, path)
+    assert status == 1
+    lines = findings(out)
+    assert len(lines) == 1 and lines[0].endswith("MIM array's ring lacks a dummy unit")
+
+
+def test_unringed_mim_array_passes_without_dummies(built, tmp_path, capsys):
+    name = "mim_w10_l10_2x2_c4"
+    print(f"deleting the lower left unit of {name}, which asks for no ring")
+    path = damage("delete_ring_unit", built[name], tmp_path)
+    status, out, _ = check(capsys, path)
+    assert status == 0
+    assert f"{name}: pass, 3 units, no dummy ring asked" in out
 
 
 def test_finding_place_against_hand_sum(built, tmp_path, capsys):
@@ -225,6 +271,8 @@ def test_unclassifiable_cells_fail(built, tmp_path, capsys):
 @pytest.mark.parametrize("fault, cell, says", [
     ("delete_guard_ring", INPUT_PAIR, "pfet gate not enclosed by a closed ntap ring"),
     ("delete_end_dummy", LOAD_MIRROR, "mirror row's left end gate is not a dummy"),
+    ("delete_end_strip", RESISTOR_ARRAY, "resistor row's left end strip is not a dummy"),
+    ("delete_ring_unit", MATCHED_MIM, "MIM array's ring lacks a dummy unit"),
 ])
 def test_fault_command_lines(built, tmp_path, fault, cell, says):
     print(f"running {fault} and gusla check on {cell} as the sign-off runs them")

@@ -6,6 +6,7 @@ import pytest
 from gusla import tech
 from gusla.checks.connectivity import ConnectivityError, extract_nets
 from gusla.primitives.guardring import GuardRing
+from gusla.primitives.mim import MimArray
 from gusla.primitives.mos import Mos
 from tests.conftest import read_layout, region
 
@@ -23,8 +24,8 @@ def test_sweep_has_three_rings_of_each_type(sweep):
 @pytest.mark.parametrize("layer", [tech.TAP, tech.LI1, tech.MET1])
 def test_every_ring_is_one_closed_loop(sweep, layer):
     for cell in sweep:
-        # Skip li1 and met1 of a transistor, which also carry its wiring
-        if layer != tech.TAP and not isinstance(cell, GuardRing):
+        # Skip li1 and met1 of a ringed cell, which also carry its wiring, and the MIM arrays, which have no ring
+        if layer != tech.TAP and not isinstance(cell, GuardRing) or isinstance(cell, MimArray):
             continue
         print(f"looking for one closed loop on {layer} in {cell.name}")
         polygons = list(region(read_layout(cell.gds()), layer).each())

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from gusla import tech
-from gusla.checks.connectivity import STACK, connect_cell
+from gusla.checks.connectivity import STACK, connect_cell, connect_plates
 from gusla.primitives.row import BODY
 
 # Name the cell kinds as gusla names them
@@ -19,8 +19,13 @@ KINDS = (
     ("ring", re.compile(rf"(?P<type>ptap|ntap)_ring_w{NUMBER}_h{NUMBER}")),
     ("pair", re.compile(rf"(?P<type>nfet|pfet)_pair_w{NUMBER}_l{NUMBER}_f\d+_d(?P<dummies>\d+)")),
     ("mirror", re.compile(rf"(?P<type>nfet|pfet)_mirror_w{NUMBER}_l{NUMBER}_r\d+to\d+_d(?P<dummies>\d+)")),
+    ("resistor", re.compile(rf"res_w{NUMBER}_l{NUMBER}(?:_[a-z]+\d+){{1,2}}_d(?P<dummies>\d+)")),
+    ("mim", re.compile(rf"mim_w{NUMBER}_l{NUMBER}_\d+x\d+(?:_[a-z]+\d+){{1,2}}(?P<ring>_ring)?")),
 )
 MATCHED_ROWS = ("pair", "mirror")
+
+# Tie a resistor array's body and end strips to a ptap ring
+RESISTOR_RING = "ptap"
 
 # Give each transistor type its diffusion implant and the ring of its body
 DIFFUSION_IMPLANTS = {"nfet": tech.NSDM, "pfet": tech.PSDM}
@@ -65,14 +70,24 @@ class Gate:
 
 
 def classify(name):
-    """Return the kind of a cell, its type and its dummies a side from its name."""
+    """Return the kind of a cell, its type and its dummies a side from its name.
+
+    A resistor array has the type of its ring.  A MIM array has no type, and one dummy a
+    side where its name asks for the dummy ring.
+    """
     for kind, pattern in KINDS:
         found = pattern.fullmatch(name)
         if found:
-            dummies = found.groupdict().get("dummies")
+            fields = found.groupdict()
+            if kind == "resistor":
+                return kind, RESISTOR_RING, int(fields["dummies"])
+            if kind == "mim":
+                return kind, None, 1 if fields["ring"] else 0
+            dummies = fields.get("dummies")
             return kind, found.group("type"), int(dummies) if dummies else 0
     raise CheckError(f"{name}: can't classify the cell: its name is none of "
-                     "nfet_/pfet_w.._l.._f.., ptap_/ntap_ring_.., nfet_/pfet_pair_.., nfet_/pfet_mirror_..")
+                     "nfet_/pfet_w.._l.._f.., ptap_/ntap_ring_.., nfet_/pfet_pair_.., nfet_/pfet_mirror_.., "
+                     "res_w.._l.._.._d.., mim_w.._l.._RxC_..")
 
 
 class CellLayers:
@@ -139,10 +154,10 @@ def check_rings(layers, name, gates):
     return findings
 
 
-def body_tied_poly(layout, cell, layers, gate_type):
-    """Return the poly of every net that holds tap of the body ring's type or the body label."""
+def body_tied_poly(layout, cell, layers, ring):
+    """Return the poly of every net that holds tap of a ring type or the body label."""
     extractor, extracted = connect_cell(layout, cell, TIE_STACK)
-    body_tap = layers[tech.TAP] & layers[RING_IMPLANTS[BODY_RINGS[gate_type]]]
+    body_tap = layers[tech.TAP] & layers[RING_IMPLANTS[ring]]
     tied = kdb.Region()
     for net in extractor.netlist().circuit_by_name(cell.name).each_net():
         tap = extractor.shapes_of_net(net, extracted[tech.TAP], True)
@@ -160,6 +175,20 @@ def row_ends(row):
     return sorted(row, key=lambda gate: gate.polygon.bbox().center().y), ("bottom", "top")
 
 
+def end_findings(name, layers, kind, noun, ordered, ends, dummy, dummies):
+    """Report each end of a row whose outer elements are not the named number of dummies."""
+    findings = []
+    for end, flags, outer in ((ends[0], dummy, ordered[0]), (ends[1], dummy[::-1], ordered[-1])):
+        count = flags.index(False)
+        x, y = layers.point(outer.bbox())
+        if count == 0:
+            findings.append(Finding(name, x, y, f"{kind} row's {end} end {noun} is not a dummy"))
+        elif count != dummies:
+            text = f"{kind} row's {end} end holds {plural(count, 'dummy', 'dummies')}, the name asks for {dummies}"
+            findings.append(Finding(name, x, y, text))
+    return findings
+
+
 def check_dummies(layout, cell, layers, kind, gate_type, dummies, gates):
     """Report every end of a matched row whose outer gates are not the named number of dummies.
 
@@ -168,7 +197,7 @@ def check_dummies(layout, cell, layers, kind, gate_type, dummies, gates):
     dummies known in a cell whose ring is gone, which the ring check reports.
     """
     findings = []
-    tied = body_tied_poly(layout, cell, layers, gate_type)
+    tied = body_tied_poly(layout, cell, layers, BODY_RINGS[gate_type])
 
     # Group the gates by their diffusion into rows
     rows = {}
@@ -181,17 +210,88 @@ def check_dummies(layout, cell, layers, kind, gate_type, dummies, gates):
             x, y = layers.point(ordered[0].diffusion.bbox())
             raise CheckError(f"{cell.name}: can't classify the {kind} row at ({x:.3f}, {y:.3f}): "
                              "every gate is tied to the body")
-
-        # Count the dummies from each end
-        for end, flags, outer in ((names[0], dummy, ordered[0]), (names[1], dummy[::-1], ordered[-1])):
-            count = flags.index(False)
-            x, y = layers.point(outer.polygon.bbox())
-            if count == 0:
-                findings.append(Finding(cell.name, x, y, f"{kind} row's {end} end gate is not a dummy"))
-            elif count != dummies:
-                text = f"{kind} row's {end} end holds {plural(count, 'dummy', 'dummies')}, the name asks for {dummies}"
-                findings.append(Finding(cell.name, x, y, text))
+        findings += end_findings(cell.name, layers, kind, "gate", [gate.polygon for gate in ordered], names,
+                                 dummy, dummies)
     return findings
+
+
+def check_strips(layout, cell, layers, dummies):
+    """Report resistor strips outside a closed ptap ring and row ends without dummy strips.
+
+    A strip is a poly shape under the poly resistor marker.  A dummy strip is one whose
+    poly is wired to the ring's tap or to a metal label B.
+    """
+    strips = sorted(layers[tech.POLY].interacting(layers[tech.POLY_RESISTOR]).each(),
+                    key=lambda strip: strip.bbox().center().x)
+    if len(strips) < 2:
+        raise CheckError(f"{cell.name}: can't classify the cell: a resistor array with "
+                         f"{plural(len(strips), 'strip')} of poly under the resistor marker")
+
+    # Require every strip inside the ring
+    findings = []
+    hole = ring_holes(layers, RESISTOR_RING)[1]
+    for strip in strips:
+        if not (kdb.Region(strip) - hole).is_empty():
+            x, y = layers.point(strip.bbox())
+            findings.append(Finding(cell.name, x, y, f"resistor strip not enclosed by a closed {RESISTOR_RING} ring"))
+
+    # Count the dummy strips from each end
+    tied = body_tied_poly(layout, cell, layers, RESISTOR_RING)
+    dummy = [not tied.interacting(kdb.Region(strip)).is_empty() for strip in strips]
+    if all(dummy):
+        raise CheckError(f"{cell.name}: can't classify the resistor row: every strip is tied to the ring")
+    findings += end_findings(cell.name, layers, "resistor", "strip", strips, ("left", "right"), dummy, dummies)
+    return findings, len(strips)
+
+
+def plate_nets(layout, cell):
+    """Return the capm units of a cell, the net of each capm and the net of the met3 under it."""
+    extractor, capm, met3 = connect_plates(layout, cell)
+
+    # Probe each plate at its centre
+    units = sorted(kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.CAPM))).merged().each(),
+                   key=lambda unit: (unit.bbox().center().y, unit.bbox().center().x))
+    tops, bottoms = [], []
+    for unit in units:
+        centre = unit.bbox().center()
+        top, bottom = extractor.probe_net(capm, centre), extractor.probe_net(met3, centre)
+        tops.append(top.cluster_id if top else None)
+        bottoms.append(bottom.cluster_id if bottom else None)
+    return units, tops, bottoms
+
+
+def check_mim_ring(layout, cell, layers, ring):
+    """Report a MIM array whose outer units are not all dummies where its name asks for the ring.
+
+    A dummy unit is a capm wired to the met3 under it.  The grid is read from the units'
+    centres, so a deleted dummy leaves an empty place in the ring.
+    """
+    units, tops, bottoms = plate_nets(layout, cell)
+    if not units:
+        raise CheckError(f"{cell.name}: can't classify the cell: a MIM array with no capm")
+    if not ring:
+        return [], f"{plural(len(units), 'unit')}, no dummy ring asked"
+
+    # Place every unit on the grid of its centres
+    places = {}
+    for unit, top, bottom in zip(units, tops, bottoms):
+        centre = unit.bbox().center()
+        places[(centre.x, centre.y)] = (unit, top is not None and top == bottom)
+    xs, ys = sorted({x for x, _ in places}), sorted({y for _, y in places})
+    if len(xs) < 3 or len(ys) < 3:
+        x, y = layers.point(cell.bbox())
+        return [Finding(cell.name, x, y, "MIM array has no room for a dummy ring")], ""
+
+    # Require a dummy at every outer place
+    findings = []
+    outer = [(x, y) for y in ys for x in xs if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
+    for x, y in outer:
+        where = (x * layers.dbu, y * layers.dbu)
+        if (x, y) not in places:
+            findings.append(Finding(cell.name, *where, "MIM array's ring lacks a dummy unit"))
+        elif not places[(x, y)][1]:
+            findings.append(Finding(cell.name, *where, "MIM array's outer unit is not a dummy"))
+    return findings, f"{plural(len(units), 'unit')} in a ring of {plural(len(outer), 'dummy', 'dummies')}"
 
 
 def check_cell(layout, cell):
@@ -201,6 +301,14 @@ def check_cell(layout, cell):
     """
     kind, named_type, dummies = classify(cell.name)
     layers = CellLayers(layout, cell)
+
+    # Check the passive arrays on their own
+    if kind == "mim":
+        return check_mim_ring(layout, cell, layers, dummies)
+    if kind == "resistor":
+        findings, strips = check_strips(layout, cell, layers, dummies)
+        return findings, (f"{plural(strips, 'strip')} in a closed {RESISTOR_RING} ring, "
+                          f"{plural(dummies, 'dummy', 'dummies')} at each end")
     gates = find_gates(layers, cell.name)
 
     # Require a gate of the named type in a transistor, pair or mirror

@@ -3,7 +3,8 @@
 # Sizes are in um.  Each MOS type runs at the smallest legal w and l, at L 1 and 3 um,
 # at 1, 2, 5 and 8 fingers, wide at w 5 and 10 um, and at one of the largest sizes that
 # the latch-up reach of its ring allows.  Rings are the smallest, a middle and a large
-# inner size of each type.  Pairs and mirrors follow the rings.
+# inner size of each type.  Pairs and mirrors follow the rings, then the resistor arrays
+# and the MIM arrays.
 
 [[mos]]
 type = "nfet"
@@ -296,3 +297,112 @@ type = "nfet"
 w = 24.85
 l = 1
 ratio = [8, 8]
+
+# Resistor arrays of one and two resistors, at every kit width, from 2 to 24 units
+[[resistor_array]]
+w = 1.41
+l = 10
+resistors = [["R", 2]]
+
+[[resistor_array]]
+w = 0.35
+l = 0.51
+resistors = [["R", 6]]
+dummies = 2
+
+[[resistor_array]]
+w = 0.69
+l = 5
+resistors = [["R", 12]]
+
+[[resistor_array]]
+w = 2.85
+l = 20
+resistors = [["R", 24]]
+
+[[resistor_array]]
+w = 5.73
+l = 100
+resistors = [["R", 2]]
+
+[[resistor_array]]
+w = 0.69
+l = 10
+resistors = [["A", 2], ["B", 4]]
+
+[[resistor_array]]
+w = 1.41
+l = 5
+resistors = [["A", 4], ["B", 8]]
+
+[[resistor_array]]
+w = 1.41
+l = 10
+resistors = [["RZ", 4], ["RB", 20]]
+
+[[resistor_array]]
+w = 0.35
+l = 10
+resistors = [["A", 8], ["B", 16]]
+
+[[resistor_array]]
+w = 0.69
+l = 2
+resistors = [["A", 1], ["B", 4]]
+
+# MIM arrays of 1 x 1 to 4 x 4 units of 10 and 20 um, and the matched array of two capacitors
+[[mim_array]]
+w = 10
+l = 10
+rows = 1
+columns = 1
+
+[[mim_array]]
+w = 10
+l = 10
+rows = 2
+columns = 2
+
+[[mim_array]]
+w = 10
+l = 10
+rows = 3
+columns = 3
+
+[[mim_array]]
+w = 10
+l = 10
+rows = 4
+columns = 4
+
+[[mim_array]]
+w = 20
+l = 20
+rows = 1
+columns = 1
+
+[[mim_array]]
+w = 20
+l = 20
+rows = 2
+columns = 2
+
+[[mim_array]]
+w = 20
+l = 20
+rows = 3
+columns = 3
+
+[[mim_array]]
+w = 20
+l = 20
+rows = 4
+columns = 4
+
+[[mim_array]]
+w = 10
+l = 10
+rows = 2
+columns = 4
+capacitors = [["A", 4], ["B", 4]]
+ring = true

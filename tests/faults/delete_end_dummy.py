@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from gusla import tech
 
-from flat_cell import layer_region, read_flat_cell, replace_layer
+from flat_cell import layer_region, read_flat_cell, replace_layer, write_layout
 
 
 def main(argv=None):
@@ -54,9 +54,7 @@ def main(argv=None):
     replace_layer(layout, cell, tech.LI1, li1 - ties)
 
     # Write the damaged layout in place
-    options = kdb.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(arguments.gds, options)
+    write_layout(layout, arguments.gds)
     centre = gate.bbox().center()
     tie = "its li1 tie" if ties.count() else "no li1 tie (the next dummy shares it)"
     print(f"delete_end_dummy: {cell.name}: deleted the {arguments.end} end gate at "

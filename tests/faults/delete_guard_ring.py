@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from gusla import tech
 
-from flat_cell import layer_region, read_flat_cell, replace_layer
+from flat_cell import layer_region, read_flat_cell, replace_layer, write_layout
 
 
 def main(argv=None):
@@ -43,9 +43,7 @@ def main(argv=None):
         implants += ring.count()
 
     # Write the damaged layout in place
-    options = kdb.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(arguments.gds, options)
+    write_layout(layout, arguments.gds)
     print(f"delete_guard_ring: {cell.name}: deleted the tap, its {contacts} contacts and its implant "
           f"({implants} polygons) from {arguments.gds}")
     return 0

@@ -30,3 +30,10 @@ def replace_layer(layout, cell, layer, region):
     shapes = cell.shapes(layout.layer(*layer))
     shapes.clear()
     shapes.insert(region)
+
+
+def write_layout(layout, path):
+    """Write a damaged layout in place, without time stamps."""
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)

@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from gusla import tech
 
-from flat_cell import read_flat_cell
+from flat_cell import read_flat_cell, write_layout
 
 
 def main(argv=None):
@@ -48,9 +48,7 @@ def main(argv=None):
     shapes.insert(tap - kdb.Region(gap))
 
     # Write the damaged layout in place
-    options = kdb.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(arguments.gds, options)
+    write_layout(layout, arguments.gds)
     print(f"open_ring_gap: {cell.name}: cut a {tech.GRID} um gap across the {arguments.side} side of the tap ring "
           f"at ({gap.center().x * layout.dbu:.3f}, {gap.center().y * layout.dbu:.3f}) in {arguments.gds}")
     return 0
