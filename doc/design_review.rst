@@ -12,11 +12,11 @@ whether that test exists yet or which release brings it.
 Releases follow the plan (Gusla architecture, section Release order). Release
 0.1 brings the primitives, 0.2 the sizing and the benches on the schematic,
 0.3 the layout and extraction, and 0.4 the bias generator and the hand-over
-views. Release 0.1 is under way. The MOS finger device, the guard rings, the
-differential pair and the current mirror exist, with the benches of the pair
-and the mirror and the layout check for rings and dummies. The MIM array, the
-resistor array, the sizing, the op-amp's benches and the op-amp itself are not
-built yet. Every row that is not met or not built is listed in
+views. Every primitive of release 0.1 exists. These are the MOS finger device,
+the guard rings, the differential pair, the current mirror, the MIM array and
+the resistor array, with the benches of the pair, the mirror and both arrays,
+and the layout check for rings and dummies. The sizing, the op-amp's benches
+and the op-amp itself are not built yet. Every row that is not met or not built is listed in
 ``signoff/pending``, which CI prints on every run.
 
 Findings of the design review
@@ -143,9 +143,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The sweep goes to 24 units, and independent configurations run side by
        side.
      - Primitive sweep in CI. CI wall time on 2 cores.
-     - Resistor arrays of up to 24 units come with the resistor primitive in
-       0.1, not built yet. CI's wall time on 2 cores is measured once the
-       op-amp's runs come with 0.2. The primitive sweep alone took about 30 s
+     - The sweep holds resistor arrays of up to 24 units, among them the
+       op-amp's ``res_w1p41_l10_rz4_rb20_d1`` of 4 + 20 units, since commit
+       14d26f4. CI's wall time on 2 cores is measured once the op-amp's runs
+       come with 0.2. The primitive sweep alone took about 30 s
        of ``.ci/run`` on this machine's 8 cores.
 
 Cases of the second review

@@ -43,12 +43,79 @@ Every primitive checks its fields when you create it. A size that the kit does n
 | `GuardRing` | gusla/primitives/guardring.py | type (ptap or ntap), inner_width, inner_height | B |
 | `DiffPair` | gusla/primitives/diffpair.py | type, w, l, fingers a side (even), dummies at each end | D1 D2 G1 G2 S B |
 | `Mirror` | gusla/primitives/mirror.py | type, w, l, ratio m:n in unit fingers, dummies at each end | DIN DOUT S B |
+| `MimArray` | gusla/primitives/mim.py | unit w and l, rows, columns, capacitors as (name, units) pairs, ring of dummies | NAME_TOP NAME_BOTTOM of each capacitor |
+| `ResistorArray` | gusla/primitives/resistor.py | strip w (a kit width), l, resistors as (name, units) pairs, dummies at each end | NAME1 NAME2 of each resistor, B |
 
 Sizes are in um.
 
+## Using the primitives from Python
+
+You describe a cell by creating its primitive, and `write` puts its three views under a folder. Equal fields give the same cell name and the same bytes, so you can describe a cell wherever you need it.
+
+A transistor of four fingers in its guard ring:
+
+```python
+from gusla.primitives.mos import Mos
+
+leg = Mos("nfet", w=2, l=3, fingers=4)
+leg.write("build")    # build/spice/nfet_w2_l3_f4.spice, build/gds/..., build/lef/...
+```
+
+A lone ptap ring around an inner area of 20 x 10 um:
+
+```python
+from gusla.primitives.guardring import GuardRing
+
+ring = GuardRing("ptap", inner_width=20, inner_height=10)
+print(ring.name, ring.ports)    # ptap_ring_w20_h10 ('B',)
+```
+
+The op-amp's input pair, four fingers a side in common centroid:
+
+```python
+from gusla.primitives.diffpair import DiffPair
+
+pair = DiffPair("pfet", w=7, l=4, fingers=4)
+print(pair.spice())    # the subcircuit pfet_pair_w7_l4_f4_d1 D1 D2 G1 G2 S B
+```
+
+A 1:4 current mirror:
+
+```python
+from gusla.primitives.mirror import Mirror
+
+mirror = Mirror("nfet", w=2, l=1, ratio=(1, 4))
+gds = mirror.gds()    # the GDS bytes of nfet_mirror_w2_l1_r1to4_d1
+```
+
+A matched MIM array of two capacitors of four 10 x 10 um units, in its ring of dummies:
+
+```python
+from gusla.primitives.mim import MimArray
+
+coupling = MimArray(w=10, l=10, rows=2, columns=4, capacitors=(("A", 4), ("B", 4)), ring=True)
+print(coupling.ports)    # ('A_TOP', 'A_BOTTOM', 'B_TOP', 'B_BOTTOM')
+```
+
+The op-amp's shared resistor array, a nulling resistor RZ of 4 units and a bias resistor RB of 20:
+
+```python
+from gusla.primitives.resistor import ResistorArray
+
+shared = ResistorArray(w=1.41, l=10, resistors=(("RZ", 4), ("RB", 20)))
+print(shared.lef())    # the abstract of res_w1p41_l10_rz4_rb20_d1
+```
+
+A description that the kit or the drawing does not allow raises `ValueError` before anything is written:
+
+```python
+ResistorArray(w=1.0, l=10, resistors=(("R", 2),))
+# ValueError: w = 1.0 is a resistor width the kit does not have: allowed 0.35, 0.69, 1.41, 2.85, 5.73 um
+```
+
 ## Views
 
-`make` writes three views of every cell. The cell name comes from the fields, for example `nfet_w0p42_l0p5_f2` for an nfet of w 0.42 um, l 0.5 um and two fingers, `pfet_pair_w7_l4_f4_d1` for a pfet pair of four fingers a side and one dummy at each end, and `nfet_mirror_w4_l2_r1to4_d1` for an nfet mirror of ratio 1:4.
+`make` writes three views of every cell. The cell name comes from the fields, for example `nfet_w0p42_l0p5_f2` for an nfet of w 0.42 um, l 0.5 um and two fingers, `pfet_pair_w7_l4_f4_d1` for a pfet pair of four fingers a side and one dummy at each end, `nfet_mirror_w4_l2_r1to4_d1` for an nfet mirror of ratio 1:4, `mim_w10_l10_2x4_a4_b4_ring` for a matched MIM array and `res_w1p41_l10_rz4_rb20_d1` for a resistor array.
 
 | View | File |
 |---|---|
@@ -68,7 +135,9 @@ The benches in `benches/` are ngspice decks that signoff runs on the extracted c
 |---|---|---|
 | benches/diffpair.sp | imbalance_pct | difference of the two drain currents of every pair as a percentage of their mean, gates at one voltage and drains at another |
 | benches/mirror.sp | ratio_error_pct | error of every mirror's output current against n/m times its input current, both drains at one voltage |
+| benches/mim.sp | ratio_error_pct | error of every MIM array's capacitance against its unit count times the 1 x 1 array of the same unit size, for its worse capacitor |
+| benches/resarray.sp | ratio_error_pct | error of every resistor array's resistance against its unit count times the first unit of the array, for its worse resistor |
 
 ## Layout check
 
-`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type and every pair or mirror row that does not end in dummies. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
+`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type, every pair, mirror or resistor row that does not end in dummies, and every matched MIM array whose ring of dummy units has a gap. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
