@@ -166,6 +166,37 @@ def test_finding_place_against_hand_sum(built, tmp_path, capsys):
     assert findings(out) == [f"{path}: {LOAD_MIRROR}: ({x:.3f}, {y:.3f}): mirror row's left end gate is not a dummy"]
 
 
+def test_strip_finding_place_against_hand_sum(built, tmp_path, capsys):
+    print(f"deleting the left strip of {RESISTOR_ARRAY} and placing the finding by hand")
+    path = damage("delete_end_strip", built[RESISTOR_ARRAY], tmp_path, "--end", "left")
+    status, out, _ = check(capsys, path)
+    assert status == 1
+
+    # Sum the drawing rules from the cell's lower left corner to the first active strip's centre.
+    # Across: hvi 0.18, ring 0.41, poly resistor spacing 0.48, dummy strip 1.41 and spacing 0.48,
+    # half a strip 0.705.  Up: hvi 0.18, ring 0.41, met1 space 0.14, jump track 0.4, met1 space
+    # 0.14, head 2.08, half the body 5.
+    x = 0.18 + 0.41 + 0.48 + 1.41 + 0.48 + 0.705
+    y = 0.18 + 0.41 + 0.14 + 0.4 + 0.14 + 2.08 + 5
+    text = "resistor row's left end strip is not a dummy"
+    assert findings(out) == [f"{path}: {RESISTOR_ARRAY}: ({x:.3f}, {y:.3f}): {text}"]
+
+
+def test_ring_finding_place_against_hand_sum(built, tmp_path, capsys):
+    print(f"deleting the lower left unit of {MATCHED_MIM} and placing the finding by hand")
+    path = damage("delete_ring_unit", built[MATCHED_MIM], tmp_path)
+    status, out, _ = check(capsys, path)
+    assert status == 1
+
+    # Sum the drawing rules from the cell's lower left corner to the deleted unit's centre.
+    # Across: met3 enclosure of capm 0.14, half a unit 5.  Up: the second capacitor's met4
+    # bus 1 and its gap 1, the first capacitor's met3 bus 1, the bus gap 1, one unit gap 1.48
+    # and half a unit 5.
+    x = 0.14 + 5
+    y = 1 + 1 + 1 + 1 + 1.48 + 5
+    assert findings(out) == [f"{path}: {MATCHED_MIM}: ({x:.3f}, {y:.3f}): MIM array's ring lacks a dummy unit"]
+
+
 @pytest.mark.parametrize("name, side", [
     ("nfet_w0p42_l0p5_f1", "left"),
     ("pfet_w1_l1_f2", "top"),
