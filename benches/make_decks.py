@@ -1,6 +1,7 @@
 # Primitive bench decks
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -169,7 +170,7 @@ def mim_deck(arrays, cases):
             if cell is not array:
                 continue
             lines += [
-                f"let capacitance_{number} = mag(i(vsense_{number}))/({2 * 3.141592653589793 * MIM_FREQUENCY:.10g})",
+                f"let capacitance_{number} = mag(i(vsense_{number}))/({2 * math.pi * MIM_FREQUENCY:.10g})",
                 f"let femtofarads_{number} = 1e15*capacitance_{number}",
                 f"echo {array.name}: {name} $&femtofarads_{number} fF in {count} unit{'s' if count > 1 else ''}",
                 f"let error_{number} = 100*abs(capacitance_{number}/({count}*capacitance_{unit}) - 1)",
