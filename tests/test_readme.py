@@ -33,7 +33,6 @@ def test_readme_example_runs(tmp_path, number):
         if "# ValueError:" in block:
             message = block.split("# ValueError: ", 1)[1].splitlines()[0]
             code = "\n".join(line for line in block.splitlines() if not line.startswith("# ValueError"))
-            exec("from gusla.primitives.resistor import ResistorArray", namespace)
             with pytest.raises(ValueError) as refused:
                 exec(code, namespace)
             assert str(refused.value) == message

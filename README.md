@@ -109,6 +109,8 @@ print(shared.lef())    # the abstract of res_w1p41_l10_rz4_rb20_d1
 A description that the kit or the drawing does not allow raises `ValueError` before anything is written:
 
 ```python
+from gusla.primitives.resistor import ResistorArray
+
 ResistorArray(w=1.0, l=10, resistors=(("R", 2),))
 # ValueError: w = 1.0 is a resistor width the kit does not have: allowed 0.35, 0.69, 1.41, 2.85, 5.73 um
 ```
