@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test pictures decks clean
+.PHONY: all test pictures decks gmid clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -30,6 +30,10 @@ pictures: all
 # Write the bench decks from the sweep
 decks: $(PYTHON)
 	$(PYTHON) benches/make_decks.py
+
+# Write the gm/ID tables of the g5v0d10v5 devices
+gmid: $(PYTHON)
+	$(PYTHON) data/gmid/make_tables.py
 
 # Remove the generated views
 clean:
