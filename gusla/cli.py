@@ -9,6 +9,9 @@ from gusla.sweep import SweepError, read_sweep
 
 DEFAULT_CASES = "tests/cases/primitives.toml"
 DEFAULT_CONFIG = "signoff/primitives.toml"
+DEFAULT_LIMITS = "signoff/opamp.limits.toml"
+DEFAULT_CROSSINGS = "signoff/opamp_crossings.limits.toml"
+DEFAULT_SIZES = "gusla/blocks/opamp_sizes.toml"
 
 # Damage the op-amp's input pair, load mirror and resistor array sizes in the fault runs
 RING_FAULT_CELL = "pfet_pair_w7_l4_f4_d1"
@@ -128,6 +131,18 @@ def check(arguments):
     return run_check(arguments.gds)
 
 
+def size(arguments):
+    """Size the op-amp on the gm/ID tables and write its device sizes."""
+    from gusla.sizing.gmid import TableError
+    from gusla.sizing.kit import KitError
+    from gusla.sizing.opamp import SizingError, run_sizing
+    try:
+        return run_sizing(arguments.limits, arguments.crossings, arguments.out)
+    except (SizingError, TableError, KitError) as error:
+        print(f"gusla size: ERROR: {error}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -143,6 +158,12 @@ def main(argv=None):
     checker = commands.add_parser("check", help="report transistors outside a closed ring and rows that end without a dummy")
     checker.add_argument("gds", nargs="+", help="layout files, one cell each")
     checker.set_defaults(handler=check)
+    sizer = commands.add_parser("size", help="size the op-amp on the gm/ID tables and write its device sizes")
+    sizer.add_argument("--limits", default=DEFAULT_LIMITS, help=f"limits file (default {DEFAULT_LIMITS})")
+    sizer.add_argument("--crossings", default=DEFAULT_CROSSINGS,
+                       help=f"limits file of the crossings (default {DEFAULT_CROSSINGS})")
+    sizer.add_argument("--out", default=DEFAULT_SIZES, help=f"sizes file to write (default {DEFAULT_SIZES})")
+    sizer.set_defaults(handler=size)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 
