@@ -15,8 +15,10 @@ Releases follow the plan (Gusla architecture, section Release order). Release
 views. Every primitive of release 0.1 exists. These are the MOS finger device,
 the guard rings, the differential pair, the current mirror, the MIM array and
 the resistor array, with the benches of the pair, the mirror and both arrays,
-and the layout check for rings and dummies. The sizing, the op-amp's benches
-and the op-amp itself are not built yet. Every row that is not met or not built is listed in
+and the layout check for rings and dummies. Of release 0.2 the sizing exists:
+the reference's procedure, the gm/ID tables and ``gusla size``, described in
+doc/sizing.rst. The op-amp's netlist, its benches and its layout are not built
+yet. Every row that is not met or not built is listed in
 ``signoff/pending``, which CI prints on every run.
 
 Findings of the design review
@@ -60,8 +62,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        inversion level, and the GBW ceiling is 15 MHz.
      - Sizing test on the kit's MIM parameters. Loop bench at ``ss_hot``,
        ``ss_cold`` and ``ff_cold``.
-     - Not built. Both come with 0.2, and the loop bench runs on the
-       extracted layout from 0.3.
+     - The sizing test exists: ``tests/test_kit_passives.py`` gives a 10 um
+       unit 1.136 of typical at the high corner and 0.873 at the low one, and
+       ``gusla size`` reads those parameters. It centres gm1/(2 pi Cc) at
+       8.66 MHz at tt, between 6.50 MHz predicted at ``ss_hot`` and 11.67 MHz
+       at ``ff_cold`` (commit 20f750e). The loop bench comes with 0.2.
    * - 3
      - With 6.1 uA of tail current at ss -40 C, less the charge of the tail
        node's 40 to 60 fF, rising slew was 5.0 V/us. At the ff -40 C
@@ -70,8 +75,12 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - high
      - I5 is 12 uA at a Cc of 1.0 pF, and the 1.5 pF option is dropped.
      - Step bench at ``ss_cold``. ``make crossings`` at ``ff_cold_high_rc``.
-     - Not built. The schematic runs come with 0.2, the extracted runs with
-       0.3. The crossing's margin is thin, see case 2 of the second review.
+     - ``gusla size`` sizes I5 at the weakest bias current over the corners
+       and the crossings, which is ``ff_cold_high_rc``. It gives 10.8 uA at tt
+       and a predicted 5.84 V/us there, with 60 fF on the tail node (commit
+       20f750e). These are predictions. The step bench comes with 0.2, the
+       extracted runs with 0.3. The crossing's margin is thin, see case 2 of
+       the second review.
    * - 4
      - At the ss 125 C low-passive crossing the bias current is 2.09 times
        typical. A 34 uA budget then reaches 71 uA, and the 1.5 pF option
@@ -80,8 +89,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The typical total stays at about 35 uA, which gives 64 uA at ff 125 C
        and 73 uA at that crossing.
      - Supply bench at ``ff_hot``. ``make crossings`` at ``ss_hot_low_rc``.
-     - Not built. The schematic runs come with 0.2, the extracted runs with
-       0.3.
+     - ``gusla size`` predicts 39.4 uA at tt, 57.8 uA at ``ff_hot`` and
+       62.1 uA at ``ss_hot_low_rc`` (commit 20f750e). The supply bench comes
+       with 0.2, the extracted runs with 0.3.
    * - 5
      - A miss at a crossing, or a planted fault that is built but not caught,
        had no row to be listed under. The locked list of open rows held none,
@@ -113,7 +123,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        current, and PMOS gain devices use L of 1 um, or 3 um and above.
      - Table point of pfet 20/2 at ff 125 C against the terminal-current
        derivative. Loop and swing benches at ``ff_hot``.
-     - Not built. The table check and the schematic runs come with 0.2, the
+     - The table check exists. The tables hold fingers of 2 um, and at ff
+       125 C, L 2 um and VSD 2 V the pfet's gm/gds is 67 from the drain
+       terminal against 230 from ``@m[gds]``, with a body current of 2.1 %
+       (``tests/test_gmid_tables.py``, commit 74b0080). The sizing's PMOS
+       gain devices use L 1 um. The loop and swing benches come with 0.2, the
        extracted runs with 0.3.
    * - 8
      - The kit gives pfet_g5v0d10v5 a VT mismatch of about 12 mV um, so a pair

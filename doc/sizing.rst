@@ -1,0 +1,336 @@
+Sizing
+======
+
+You size Gusla's op-amp in two steps. ``make gmid`` sweeps the kit's
+thick-oxide transistors in ngspice and writes gm/ID tables into
+``data/gmid/``. ``gusla size`` then runs the two-stage Miller procedure on
+those tables and on the kit's own passive corners, prints every device and the
+predicted figures at each corner, and writes the committed device sizes to
+``gusla/blocks/opamp_sizes.toml``. The op-amp's netlist and layout read that
+file, so one change of it changes both.
+
+.. code-block:: console
+
+   make gmid          # only after a change of the kit or of the generator
+   .venv/bin/gusla size
+
+The predictions are hand-procedure figures. The op-amp's benches measure the
+real ones.
+
+The reference procedure
+-----------------------
+
+``gusla/sizing/miller.py`` codes the hand design procedure of the lesson
+Operational amplifier design (section A hand design procedure) step by step.
+Each step is a function of the quantities before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Function
+   * - Cc from CL, at least 0.22 CL, rounded up to 0.5 pF
+     - ``miller_capacitor``
+   * - I5 from the slew rate
+     - ``tail_current``
+   * - gm1 from the GBW product
+     - ``input_transconductance``
+   * - p2 that the phase margin needs, then gm6 from it
+     - ``second_pole_needed``, ``second_stage_transconductance``
+   * - Rz = (1 + CL/Cc)/gm6
+     - ``nulling_resistor``
+   * - stage gains, dominant pole, p2, right-half-plane zero
+     - ``stage_gain``, ``dominant_pole``, ``pole_of``
+   * - phase margin with and without Rz
+     - ``phase_margin``
+
+``miller.design()`` runs the steps on the lesson's illustrative constants, and
+``miller.report()`` prints them as the lesson does. ``tests/test_miller.py``
+holds every printed line to its printed digits: Cc 1.5 pF, I5 7.5 uA, gm1
+47 uS, gm6 326 uS, Rz 13.3 kohm, 79.8 dB, p2 needed 8.66 MHz, I6 33 uA,
+dominant pole 509 Hz, p2 10.39 MHz, right-half-plane zero 34.6 MHz, phase
+margin 56.1 deg without Rz and 79.3 deg with it, and 40 uA.
+
+The gm/ID tables
+----------------
+
+``make gmid`` runs ``data/gmid/make_tables.py``. It sweeps
+``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5`` at tt,
+ss and ff, at -40, 27 and 125 C, for L of 0.5, 1, 2, 3 and 4 um and VDS of
+0.3, 1 and 2 V, and writes one CSV table for each, 270 in all. It runs one
+ngspice for each device, process and temperature, each on one thread in its own
+folder under ``build/gmid/``, spread over the cores, and prints a line for
+each table. On this machine's 8 cores it takes about 30 s.
+
+A table is named like ``pfet_ff_125c_l2_vds2.csv``. Its header names the
+generator, the device, the corner, the width and the length. A pfet table holds
+magnitudes (VSG, VSD and \|ID\|).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Quantity
+   * - ``vgs_v``
+     - gate-source voltage, in rows of 20 mV up to 3.3 V
+   * - ``id_w_a_per_um``
+     - drain current per um of width
+   * - ``gm_id_per_v``
+     - gm/ID, gm from the derivative of the drain terminal's current
+   * - ``gm_gds``
+     - gm/gds, gds from the derivative of the drain terminal's current
+   * - ``ft_hz``
+     - gm/(2 pi Cgg)
+   * - ``vdsat_v``
+     - VDS(sat) of the model
+
+The devices are one finger of 2 um, in the kit's 1 to 3 um width bin, where
+most of the op-amp's fingers lie. A table starts at the first row whose current
+is 50 times the leakage of ngspice's gmin, so that gm/ID is never taken from
+that leakage.
+
+gds comes from the drain terminal because ``@m[gds]`` leaves out the
+drain-to-body current of a hot PMOS near L 2 um. At ff, 125 C, L 2 um, VSD 2 V
+and VSG 0.90 V, ``tests/test_gmid_tables.py`` printed at commit 74b0080:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - pfet
+     - nfet (VGS 0.78 V)
+   * - gm/gds, table
+     - 67.02
+     - 520.3
+   * - gm/gds, drain terminal in a direct run
+     - 67.03
+     - 520.3
+   * - gm/gds with ``@m[gds]``
+     - 230.0
+     - 520.5
+   * - body current over drain current
+     - 2.1 %
+     - 0.0004 %
+
+The same pfet at L 1 um and at L 3 um shows no such current, which is why PMOS
+gain devices use those lengths. The effect depends on the width bin. In a
+probe of 10 um fingers it showed at ss and not at ff.
+
+You look a point up with ``gusla.sizing.gmid``:
+
+.. code-block:: python
+
+   from gusla.sizing.gmid import table
+
+   pair = table("pfet", "tt", 27, 1, 2)           # type, process, temp, L, VDS
+   point = pair.at("gm_id_per_v", 10.7)           # or "vgs_v", "id_w_a_per_um"
+   width = 5.4e-6 / point["id_w_a_per_um"]         # um for 5.4 uA
+
+The look-up interpolates with a monotone cubic. A point outside the table
+raises ``TableError``, and the table is never extrapolated. gm/ID is looked
+up on its falling branch at the top of the table, because the nfet at L 3 and
+4 um peaks twice in weak inversion. A missing table, a garbled line or header,
+or a header that disagrees with the file name fails with the file's name.
+
+The op-amp's sizing
+-------------------
+
+``gusla size`` sizes the op-amp of Gusla architecture (section The op-amp):
+a PMOS input pair with an NMOS mirror load, a class-AB output driven through a
+floating current source, Cc in series with Rz, and a PMOS beta multiplier as
+the constant-gm bias. It reads the specification's limits and corners from
+``signoff/opamp.limits.toml`` and the crossings from
+``signoff/opamp_crossings.limits.toml``, and predicts every figure at all 13
+corners.
+
+Every current is a whole number of units of the bias core's current Ib. The
+PMOS current sources, the input pair and the core's PMOS devices share one
+finger of L 1 um, so that the pair runs at the core's current density and gm1
+follows 1/Rb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What sets it
+     - Binding corner at commit 20f750e
+   * - Cc
+     - 0.2 CL in four square MIM units, which the class-AB stage's Gm2 allows
+     -
+   * - I5 = 8 Ib
+     - slew rate 15 % above its limit at the weakest bias current, with 60 fF
+       on the tail node
+     - ff_cold_high_rc
+   * - gm1 and the pair's width
+     - GBW product centred between its floor and ceiling, on a geometric
+       scale, over the spread of gm1 and Cc
+     - ss_hot and ff_cold
+   * - Rb and the core's width
+     - the core's VSG difference at tt, then the core solved from the tables at
+       every corner
+     -
+   * - M3 and M4
+     - VGS equal to M6's at tt, so that M3 and M4 see the same VDS
+     -
+   * - output current = N Ib
+     - p2 at the lesson's need for 55 deg with no cancellation, and 65 deg or
+       more with Rz, at every corner
+     - ff_hot
+   * - Rz = (1 + CL/Cc)/Gm2
+     - six res_high_po units; Rb in whole units of the same array
+     -
+
+The phase margin comes from a small-signal loop model at each corner: the
+dominant pole, p2 and the Rz zero of the Miller stage with the gate capacitance
+of M6 and M7, the Rz pole with that capacitance, and the mirror's pole and zero.
+
+``gusla size`` refuses to write the sizes file when a predicted figure misses a
+limit of the specification, and names each miss. It also builds each sized
+primitive once, so that a size the library does not allow fails here.
+
+Predicted figures
+-----------------
+
+``gusla size`` printed these at commit 20f750e. GBW is gm1/(2 pi Cc), with the
+kit's Cc and 4.8 % more for wiring, which the extracted 10 um unit of the MIM
+bench showed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ib, uA
+     - GBW, MHz
+     - Slew, V/us
+     - Supply, uA
+     - Phase margin, deg
+     - DC gain, dB
+   * - tt
+     - 1.35
+     - 8.66
+     - 9.75
+     - 39.4
+     - 78.1
+     - 85.1
+   * - tt_cold
+     - 1.13
+     - 8.92
+     - 8.13
+     - 33.0
+     - 79.2
+     - 87.9
+   * - tt_hot
+     - 1.63
+     - 8.22
+     - 11.77
+     - 47.5
+     - 77.0
+     - 81.6
+   * - ss_cold
+     - 0.97
+     - 7.04
+     - 6.22
+     - 28.5
+     - 83.3
+     - 88.3
+   * - ss_hot
+     - 1.40
+     - 6.50
+     - 8.98
+     - 40.8
+     - 81.1
+     - 82.2
+   * - ff_cold
+     - 1.37
+     - 11.67
+     - 11.18
+     - 40.0
+     - 74.7
+     - 87.2
+   * - ff_hot
+     - 1.99
+     - 10.74
+     - 16.26
+     - 57.8
+     - 72.5
+     - 80.6
+   * - ss_cold_low_rc
+     - 1.48
+     - 11.64
+     - 12.09
+     - 43.2
+     - 75.2
+     - 86.6
+   * - ss_hot_low_rc
+     - 2.13
+     - 10.69
+     - 17.48
+     - 62.1
+     - 72.8
+     - 79.9
+   * - ff_cold_high_rc
+     - 0.91
+     - 7.05
+     - 5.84
+     - 26.8
+     - 82.9
+     - 88.7
+   * - ff_hot_high_rc
+     - 1.33
+     - 6.51
+     - 8.49
+     - 38.7
+     - 80.9
+     - 82.6
+
+The two 3.0 V crossings predict the same figures as ss_cold and ff_hot, but
+leave the tail device 0.25 V at ss_cold_3v0, against its VDS(sat) of 0.13 V.
+
+How far to trust them
+---------------------
+
+- The bias core solved from the tables lies 7.1 % below an ngspice operating
+  point of the sized core at ff_cold_high_rc, which
+  ``tests/test_sizing.py`` runs on every CI run. A probe of the same deck gave
+  6 % at tt and 9 % at ff_hot. The core's fingers of 1.85 um and 1 um are not
+  the tables' 2 um, and each device takes the table of the nearest VDS. Every
+  current scales with the core's, so slew and supply current are likely a
+  few percent higher than predicted.
+- The mirror ratios are taken as exact, and the output current as N Ib from
+  the translinear loops.
+- The model has no pole at the gate of M7, which the floating current source
+  drives. The benches of the op-amp show its effect.
+- The parasitics are estimates: 60 fF on the tail node, 40 fF of wiring at
+  the gates of M6 and M7, 20 fF at the mirror and 50 fF at the output.
+- The start-up's pull-up current is scaled from the L 4 um table by 4/L, since
+  no table holds L 100 um.
+- The worst predicted phase margin is 72.5 deg. The target of 65 deg does not
+  bind, because p2's placement for 55 deg without cancellation binds first,
+  and with Rz the margin changes little with the output current.
+
+Tests
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test file
+     - What it holds
+   * - ``tests/test_miller.py``
+     - every printed result of the lesson, to its printed digits
+   * - ``tests/test_gmid_tables.py``
+     - all 270 tables with their headers, one row of each device against a
+       direct ngspice run within 2 %, ``@m[gds]`` more than twice off for the
+       pfet, and the generator reproducing the committed nfet tables at tt,
+       27 C
+   * - ``tests/test_gmid.py``
+     - look-ups against a device solved by hand, points just past each edge,
+       a double gm/ID peak, missing and garbled tables
+   * - ``tests/test_kit_passives.py``
+     - the kit's MIM factor of a 10 um unit (1.136 high, 0.873 low), hand sums
+       of the MIM unit and the resistor, one ngspice run at ss_hot
+   * - ``tests/test_sizing.py``
+     - worst-corner choices in both orders, each miss just past its limit, the
+       loop model against a two-pole loop solved by hand, the committed sizes
+       against a fresh run, the same sizes with the corners reversed, the
+       predictions at tt by hand, and the bias core against ngspice

@@ -143,3 +143,21 @@ The benches in `benches/` are ngspice decks that signoff runs on the extracted c
 ## Layout check
 
 `gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type, every pair, mirror or resistor row that does not end in dummies, and every matched MIM array whose ring of dummy units has a gap. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
+
+## Sizing
+
+`gusla size` sizes the two-stage Miller op-amp on gm/ID tables of the kit's thick-oxide transistors and on the kit's own MIM and res_high_po corners. It prints every device's width, length and current, Cc, Rz and Rb, and the predicted figures at the seven corners of the specification and at its crossings. Then it writes the device sizes to `gusla/blocks/opamp_sizes.toml`, which you commit. It writes nothing and exits with 1 when a predicted figure misses a limit.
+
+| Command | What it does |
+|---|---|
+| `make gmid` | sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in ngspice and writes the 270 tables of `data/gmid/`, which are committed |
+| `.venv/bin/gusla size` | sizes the op-amp and writes `gusla/blocks/opamp_sizes.toml` |
+
+The sizes file is generated, so never edit it by hand. Change the sizing in `gusla/sizing/opamp.py` and run `gusla size` again. `gusla/sizing/miller.py` holds the reference's hand procedure, which reproduces the printed results of the lesson Operational amplifier design. doc/sizing.rst describes the tables, the procedure and the predictions.
+
+```python
+from gusla.sizing.gmid import table
+
+point = table("pfet", "tt", 27, 1, 2).at("gm_id_per_v", 10.7)   # type, process, temp, L, VDS
+print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
+```
