@@ -116,6 +116,10 @@ The same pfet at L 1 um and at L 3 um shows no such current, which is why PMOS
 gain devices use those lengths. The effect depends on the width bin. In a
 probe of 10 um fingers it showed at ss and not at ff.
 
+``gusla plot-gmid`` draws each device's tables on two PNG pages in
+``build/gmid/plots/``: ID/W, gm/gds and fT against gm/ID with gm/ID against
+VGS, once for every L at tt and 27 C, and once for every corner at L 1 um.
+
 You look a point up with ``gusla.sizing.gmid``:
 
 .. code-block:: python

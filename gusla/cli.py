@@ -143,6 +143,18 @@ def size(arguments):
         return 1
 
 
+def plot_gmid(arguments):
+    """Draw the gm/ID tables as PNG pages."""
+    from gusla.sizing.gmid import TableError
+    from gusla.sizing.plots import plot_tables
+    try:
+        plot_tables(arguments.out)
+    except TableError as error:
+        print(f"gusla plot-gmid: ERROR: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -164,6 +176,9 @@ def main(argv=None):
                        help=f"limits file of the crossings (default {DEFAULT_CROSSINGS})")
     sizer.add_argument("--out", default=DEFAULT_SIZES, help=f"sizes file to write (default {DEFAULT_SIZES})")
     sizer.set_defaults(handler=size)
+    plotter = commands.add_parser("plot-gmid", help="draw the gm/ID tables of both devices as PNG pages")
+    plotter.add_argument("--out", default="build/gmid/plots", help="output folder (default build/gmid/plots)")
+    plotter.set_defaults(handler=plot_gmid)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

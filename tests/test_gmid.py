@@ -183,3 +183,17 @@ def test_gm_id_that_peaks_twice(square_law):
     assert found.at("gm_id_per_v", gm_id[top] - 0.1)["vgs_v"] > 0.55
     with pytest.raises(TableError, match="outside the table"):
         found.at("gm_id_per_v", gm_id[top] + 0.1)
+
+
+def test_plots_of_the_tables(tmp_path):
+    from gusla.sizing.plots import plot_tables
+    print("drawing the committed tables")
+    written = plot_tables(tmp_path / "plots", log=print)
+    assert [path.name for path in written] == ["nfet_lengths.png", "nfet_corners.png", "pfet_lengths.png",
+                                               "pfet_corners.png"]
+    for path in written:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    # Refuse a folder without tables
+    with pytest.raises(TableError, match="no gm/ID table"):
+        plot_tables(tmp_path / "empty_plots", folder=tmp_path)

@@ -279,3 +279,12 @@ def test_bias_core_against_ngspice(tmp_path, sized):
     print(f"core current {simulated * 1e6:.3f} uA in ngspice, {prediction.core_current * 1e6:.3f} uA predicted, "
           f"{100 * (prediction.core_current / simulated - 1):+.1f} %")
     assert prediction.core_current == pytest.approx(simulated, rel=0.15)
+
+
+def test_command_line_fails_on_a_missing_limits_file(tmp_path, capsys):
+    from gusla.cli import main
+    print("running gusla size on a limits file that is not there")
+    status = main(["size", "--limits", str(tmp_path / "absent.toml"), "--out", str(tmp_path / "sizes.toml")])
+    assert status == 1
+    assert "absent.toml: can't read the limits" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()

@@ -16,7 +16,7 @@ You need these tools on your PATH.
 | OpenVAF | later, for the op-amp's Verilog-A model |
 | xschem | later, for the op-amp's symbol and schematic |
 
-Besides these, you need only make and `python3` with its venv module. The Python packages numpy, scipy, klayout, pytest and jinja2 are installed by make into the virtual environment `.venv` in your checkout.
+Besides these, you need only make and `python3` with its venv module. The Python packages numpy, scipy, matplotlib, klayout, pytest and jinja2 are installed by make into the virtual environment `.venv` in your checkout.
 
 Build every layout and netlist from source, then run the tests and the sign-off.
 
@@ -151,6 +151,7 @@ The benches in `benches/` are ngspice decks that signoff runs on the extracted c
 | Command | What it does |
 |---|---|
 | `make gmid` | sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in ngspice and writes the 270 tables of `data/gmid/`, which are committed |
+| `.venv/bin/gusla plot-gmid` | draws the tables of each device against L and against the corners into `build/gmid/plots/` |
 | `.venv/bin/gusla size` | sizes the op-amp and writes `gusla/blocks/opamp_sizes.toml` |
 
 The sizes file is generated, so never edit it by hand. Change the sizing in `gusla/sizing/opamp.py` and run `gusla size` again. `gusla/sizing/miller.py` holds the reference's hand procedure, which reproduces the printed results of the lesson Operational amplifier design. doc/sizing.rst describes the tables, the procedure and the predictions.
