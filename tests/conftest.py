@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,6 +13,12 @@ from gusla import tech
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = Path("sky130A/libs.tech/combined/continuous")
 SWEEP = ROOT / "tests" / "cases" / "primitives.toml"
+
+# Copy what signoff puts in ngspice's start-up file for sky130
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+# Match the log lines that void a run
+NGSPICE_ERROR = re.compile(r"^\s*(Error|error:|Fatal)|Simulation interrupted|no simulations run", re.M)
 
 
 def read_layout(data):
@@ -108,3 +115,20 @@ def kit_parameter(file, name):
     found = re.search(rf"^\.param {name} = \{{([-+0-9.eE]+)\+corner_factor", path.read_text(), re.M)
     assert found, f"{path} has no nominal value of {name}"
     return float(found.group(1))
+
+
+def run_ngspice(folder, text, name="run"):
+    """Run one deck in ngspice on one thread in its own folder.
+
+    Writes NAME.sp and NAME.log in the folder and returns the log and whether the run was
+    clean, that is ngspice exited with 0 and logged no error.
+    """
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder,
+                          env=environment, timeout=300)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    return log, done.returncode == 0 and not NGSPICE_ERROR.search(log)

@@ -13,7 +13,7 @@ from gusla.primitives.diffpair import DiffPair
 from gusla.primitives.mim import MimArray
 from gusla.primitives.mirror import Mirror
 from gusla.primitives.resistor import ResistorArray
-from tests.conftest import ROOT, kit_parameter
+from tests.conftest import ROOT, kit_parameter, run_ngspice
 
 BENCHES = ROOT / "benches"
 MODELS = ROOT / "tests" / "benches"
@@ -63,11 +63,8 @@ l = 10
 resistors = [["R", 4]]
 """
 
-# Copy what signoff puts in ngspice's start-up file for sky130
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-# Match the log lines that void a run, and the printed figures
-ERROR = re.compile(r"^\s*(Error|error:|Fatal)|Simulation interrupted|no simulations run", re.M)
+# Match the printed figures
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -113,20 +110,11 @@ def simulate(folder, deck, model=None):
              ".param vdd=3.3"]
     if model:
         lines.append(f'.include "{model}"')
-    run = folder / "run.sp"
-    run.write_text("\n".join(lines) + "\n" + body)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-
-    # Run one ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(run)], capture_output=True, text=True, cwd=folder,
-                          env=environment, timeout=120)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    log, clean = run_ngspice(folder, "\n".join(lines) + "\n" + body)
     figures = {}
     for name, value in FIGURE.findall(log):
         figures.setdefault(name, []).append(float(value))
-    if done.returncode or ERROR.search(log):
+    if not clean:
         return log, None
     return log, figures
 

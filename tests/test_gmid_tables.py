@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from tests.conftest import ROOT
+from tests.conftest import ROOT, run_ngspice
 
 TABLES = ROOT / "data" / "gmid"
 GENERATOR = TABLES / "make_tables.py"
@@ -29,11 +29,8 @@ LEAKAGE_CURRENT = 50 * 1e-12
 # Solve as tightly as the generator, with ngspice's own gmin
 OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-12"
 
-# Copy what signoff puts in ngspice's start-up file for sky130
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-# Match the log lines that void a run, and the printed values
-ERROR = re.compile(r"^\s*(Error|error:|Fatal)|Simulation interrupted|no simulations run", re.M)
+# Match the printed values
 VALUE = re.compile(r"^(\S+) = (\S+)\s*$", re.M)
 
 # Step the gate and the drain as the generator does
@@ -110,17 +107,8 @@ def operating_point(tmp_path, device, process, temperature, length, gate, drain)
     probes = [f"i(vd_{name})" for name in copies] + ["i(vb_centre)"]
     probes += [f"@m.x_centre.m{model}[{parameter}]" for parameter in ("gm", "gds", "cgg")]
     lines += [".control", "set numdgt=15", "op"] + [f"print {probe}" for probe in probes] + [".endc", ".end"]
-    run = tmp_path / "op.sp"
-    run.write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text(SPICE_INIT)
-
-    # Run one ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", str(run)], capture_output=True, text=True, cwd=tmp_path,
-                          env=environment, timeout=120)
-    log = done.stdout + done.stderr
-    (tmp_path / "op.log").write_text(log)
-    assert done.returncode == 0 and not ERROR.search(log), f"ngspice failed, see {tmp_path / 'op.log'}"
+    log, clean = run_ngspice(tmp_path, "\n".join(lines) + "\n", "op")
+    assert clean, f"ngspice failed, see {tmp_path / 'op.log'}"
     values = {name: float(value) for name, value in VALUE.findall(log)}
     missing = [probe for probe in probes if probe not in values]
     assert not missing, f"{tmp_path / 'op.log'} prints no {', '.join(missing)}"

@@ -1,16 +1,14 @@
 # Kit passives at the specification's corners
 
-import os
 import re
 import shutil
-import subprocess
 import tomllib
 
 import pytest
 
 from gusla.sizing.kit import (KitError, corner_passives, kit_folder, mim_capacitance, mim_factor, read_parameter,
                               resistor_factor, resistor_value)
-from tests.conftest import ROOT
+from tests.conftest import ROOT, run_ngspice
 
 LIMITS = [ROOT / "signoff" / "opamp.limits.toml", ROOT / "signoff" / "opamp_crossings.limits.toml"]
 
@@ -19,11 +17,8 @@ KIT_FILES = ("parameters_fet_tt.spice", "parameters_fet_ss.spice", "parameters_r
              "parameters_res_high.spice", "parameters_cap_nom.spice", "parameters_cap_high.spice",
              "models_global.spice", "models_resistors.spice", "models_capacitors.spice")
 
-# Copy what signoff puts in ngspice's start-up file for sky130
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
-# Match the log lines that void a run, and the printed figures
-ERROR = re.compile(r"^\s*(Error|error:|Fatal)|Simulation interrupted|no simulations run", re.M)
+# Match the printed figures
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -123,17 +118,8 @@ def test_ss_hot_corner_against_ngspice(tmp_path):
               "print capacitance",
               ".endc",
               ".end"]
-    run = tmp_path / "run.sp"
-    run.write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text(SPICE_INIT)
-
-    # Run one ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(tmp_path))
-    done = subprocess.run(["ngspice", "-b", str(run)], capture_output=True, text=True, cwd=tmp_path,
-                          env=environment, timeout=120)
-    log = done.stdout + done.stderr
-    (tmp_path / "run.log").write_text(log)
-    assert done.returncode == 0 and not ERROR.search(log), f"ngspice failed, see {tmp_path / 'run.log'}"
+    log, clean = run_ngspice(tmp_path, "\n".join(lines) + "\n")
+    assert clean, f"ngspice failed, see {tmp_path / 'run.log'}"
     figures = dict(FIGURE.findall(log))
     assert set(figures) == {"resistance", "capacitance"}, log
 

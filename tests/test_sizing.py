@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import subprocess
 import tomllib
 
 import pytest
 
 from gusla.sizing import opamp
 from gusla.sizing.opamp import Corner, SizingError
-from tests.conftest import ROOT
+from tests.conftest import ROOT, run_ngspice
 
 LIMITS = {"dc_gain": (75, None), "gbw": (5, None), "gbw_ceiling": (None, 15), "phase_margin": (60, None),
           "slew_rise": (5, None), "slew_fall": (5, None), "supply_current": (None, 80)}
@@ -264,15 +263,10 @@ def test_bias_core_against_ngspice(tmp_path, sized):
     # Simulate the core at the corner that binds the slew rate
     binding = opamp.binding_corners(predictions)["slew"]
     prediction = next(found for found in predictions if found.corner.name == binding)
-    deck = tmp_path / "core.sp"
-    deck.write_text(core_deck(out, prediction.corner, kit))
     print(f"running the bias core at {binding} in ngspice")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=300)
-    log = done.stdout + done.stderr
-    (tmp_path / "core.log").write_text(log)
+    log, clean = run_ngspice(tmp_path, core_deck(out, prediction.corner, kit), "core")
     found = re.search(r"^i\(vsense\) = (\S+)", log, re.M)
-    assert done.returncode == 0 and found, f"ngspice failed, see {tmp_path / 'core.log'}"
+    assert clean and found, f"ngspice failed, see {tmp_path / 'core.log'}"
 
     # Hold the table's solution within 15 %, which the finger widths and the nearest-VDS tables explain
     simulated = float(found.group(1))
