@@ -126,7 +126,7 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The table check exists. The tables hold fingers of 2 um, and at ff
        125 C, L 2 um and VSD 2 V the pfet's gm/gds is 67 from the drain
        terminal against 230 from ``@m[gds]``, with a body current of 2.1 %
-       (``tests/test_gmid_tables.py``, commit 74b0080). The sizing's PMOS
+       (``tests/test_gmid_tables.py``, run at commit 20f750e). The sizing's PMOS
        gain devices use L 1 um. The loop and swing benches come with 0.2, the
        extracted runs with 0.3.
    * - 8

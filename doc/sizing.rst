@@ -91,7 +91,7 @@ that leakage.
 
 gds comes from the drain terminal because ``@m[gds]`` leaves out the
 drain-to-body current of a hot PMOS near L 2 um. At ff, 125 C, L 2 um, VSD 2 V
-and VSG 0.90 V, ``tests/test_gmid_tables.py`` printed at commit 74b0080:
+and VSG 0.90 V, ``tests/test_gmid_tables.py`` printed at commit 20f750e:
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +294,9 @@ How far to trust them
 ---------------------
 
 - The bias core solved from the tables lies 7.1 % below an ngspice operating
-  point of the sized core at ff_cold_high_rc, which
-  ``tests/test_sizing.py`` runs on every CI run. A probe of the same deck gave
-  6 % at tt and 9 % at ff_hot. The core's fingers of 1.85 um and 1 um are not
+  point of the sized core at ff_cold_high_rc, in the run of
+  ``tests/test_sizing.py`` at commit 20f750e, which CI repeats. A probe of the
+  same deck gave 6 % at tt and 9 % at ff_hot. The core's fingers of 1.85 um and 1 um are not
   the tables' 2 um, and each device takes the table of the nearest VDS. Every
   current scales with the core's, so slew and supply current are likely a
   few percent higher than predicted.
