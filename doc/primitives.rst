@@ -33,7 +33,7 @@ MOS finger device
    * - w, finger width
      - 0.42 to 100 um
    * - l, gate length
-     - 0.5 to 100 um
+     - 0.5 to 20 um, where the kit's models end
    * - fingers
      - 1 to 64
 
@@ -121,7 +121,7 @@ in common centroid on one diffusion row.
    * - w, finger width
      - 0.42 to 100 um
    * - l, gate length
-     - 0.5 to 100 um
+     - 0.5 to 20 um, where the kit's models end
    * - fingers, a side
      - even, 2 to 16
    * - dummies, at each end
@@ -179,7 +179,7 @@ gate, tied to DIN, and one source S.
    * - w, finger width
      - 0.42 to 100 um
    * - l, gate length
-     - 0.5 to 100 um
+     - 0.5 to 20 um, where the kit's models end
    * - ratio, m:n in unit fingers
      - whole numbers 1 to 8 each
    * - dummies, at each end

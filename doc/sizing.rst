@@ -306,8 +306,9 @@ How far to trust them
   drives. The benches of the op-amp show its effect.
 - The parasitics are estimates: 60 fF on the tail node, 40 fF of wiring at
   the gates of M6 and M7, 20 fF at the mirror and 50 fF at the output.
-- The start-up's pull-up current is scaled from the L 4 um table by 4/L, since
-  no table holds L 100 um.
+- The start-up's pull-up is five pieces of 0.42 by 20 um in series, because
+  the kit's models end at L 20.2 um. Its current is scaled from the L 4 um
+  table by 4/L for L 100 um, since no table holds that length.
 - The worst predicted phase margin is 72.5 deg. The target of 65 deg does not
   bind, because p2's placement for 55 deg without cancellation binds first,
   and with Rz the margin changes little with the output current.

@@ -114,7 +114,9 @@ RULES = {
 MOS_MIN_W = 0.42
 MOS_MAX_W = 100.0
 MOS_MIN_L = RULES["hvpoly.13"]
-MOS_MAX_L = 100.0
+
+# Stop at 20 um, because the combined models that ngspice loads end their bins at 20.2 um
+MOS_MAX_L = 20.0
 MOS_MAX_FINGERS = 64
 
 

@@ -16,7 +16,7 @@ from tests.conftest import read_layout, region
     (dict(type="nokit", w=0.42, l=0.5, fingers=1), "type", "'nokit'"),
     (dict(type="nfet", w=0.42, l=0.5, fingers=65), "fingers", "65"),
     (dict(type="nfet", w=0.4225, l=0.5, fingers=1), "w", "0.4225"),
-    (dict(type="nfet", w=0.42, l=100.005, fingers=1), "l", "100.005"),
+    (dict(type="nfet", w=0.42, l=20.005, fingers=1), "l", "20.005"),
     (dict(type="nfet", w=0.42, l=0.5, fingers=2.0), "fingers", "2.0"),
 ])
 def test_size_past_limit_is_refused(fields, field, value):
