@@ -99,11 +99,21 @@ def build(arguments):
         cell.write(arguments.build)
         print(f"[{number}/{len(cells)}] {cell.name}: spice, gds, lef", flush=True)
 
+    # Write the op-amp's netlist from the committed sizes
+    from gusla.blocks.netlist import SizesError
+    from gusla.blocks.opamp import write_netlist
+    try:
+        netlist = write_netlist(arguments.sizes, Path(arguments.build) / "spice" / "opamp.spice")
+    except SizesError as error:
+        print(f"gusla build: ERROR: {error}", file=sys.stderr)
+        return 1
+    print(f"opamp: {netlist} from {arguments.sizes}", flush=True)
+
     # Write the configuration that signoff runs
     config = Path(arguments.config)
     config.parent.mkdir(parents=True, exist_ok=True)
     config.write_text(primitives_config(cells, arguments.cases))
-    print(f"gusla build: {len(cells)} cells in {arguments.build}/, list in {config}, "
+    print(f"gusla build: {len(cells)} cells and the op-amp in {arguments.build}/, list in {config}, "
           f"{time.monotonic() - started:.1f} s")
     return 0
 
@@ -129,6 +139,12 @@ def check(arguments):
     """Check the guard rings and dummies of built layouts."""
     from gusla.checks.layout import run_check
     return run_check(arguments.gds)
+
+
+def check_netlist(arguments):
+    """Refuse netlists that hold an ideal element or m= on an own subcircuit."""
+    from gusla.checks.netlist import run_check as run_netlist_check
+    return run_netlist_check(arguments.netlist)
 
 
 def size(arguments):
@@ -162,6 +178,7 @@ def main(argv=None):
     builder.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
     builder.add_argument("--build", default="build", help="output folder (default build)")
     builder.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration to write (default {DEFAULT_CONFIG})")
+    builder.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
     builder.set_defaults(handler=build)
     painter = commands.add_parser("pictures", help="draw a PNG of every built cell into build/pictures/")
     painter.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
@@ -170,6 +187,9 @@ def main(argv=None):
     checker = commands.add_parser("check", help="report transistors outside a closed ring and rows that end without a dummy")
     checker.add_argument("gds", nargs="+", help="layout files, one cell each")
     checker.set_defaults(handler=check)
+    netlister = commands.add_parser("check-netlist", help="refuse ideal elements and m= on own subcircuits")
+    netlister.add_argument("netlist", nargs="+", help="SPICE netlist files")
+    netlister.set_defaults(handler=check_netlist)
     sizer = commands.add_parser("size", help="size the op-amp on the gm/ID tables and write its device sizes")
     sizer.add_argument("--limits", default=DEFAULT_LIMITS, help=f"limits file (default {DEFAULT_LIMITS})")
     sizer.add_argument("--crossings", default=DEFAULT_CROSSINGS,
