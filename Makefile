@@ -7,9 +7,10 @@ PYTHON := .venv/bin/python
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
 
-# Build every view from source
+# Build every view from source, and size the op-amp again beside the committed sizes
 all: $(PYTHON)
 	$(PYTHON) -m gusla.cli build
+	$(PYTHON) -m gusla.cli size --out build/sizes/opamp_sizes.toml
 
 # Run the tests and the sign-off
 # Keep going after a pytest failure, so that every run shows the sign-off and the pending list.
@@ -19,6 +20,8 @@ test: all
 	$(PYTHON) -m pytest -v || status=1; \
 	echo "=== Running signoff run signoff/primitives.toml"; \
 	signoff run signoff/primitives.toml || status=1; \
+	echo "=== Running signoff run signoff/opamp.toml"; \
+	signoff run signoff/opamp.toml || status=1; \
 	echo "=== Pending list (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
