@@ -17,9 +17,13 @@ the guard rings, the differential pair, the current mirror, the MIM array and
 the resistor array, with the benches of the pair, the mirror and both arrays,
 and the layout check for rings and dummies. Of release 0.2 the sizing exists:
 the reference's procedure, the gm/ID tables and ``gusla size``, described in
-doc/sizing.rst. The op-amp's netlist, its benches and its layout are not built
-yet. Every row that is not met or not built is listed in
-``signoff/pending``, which CI prints on every run.
+doc/sizing.rst. So do the op-amp's netlist and the five benches of its binding
+rows, described in doc/opamp.rst. ``signoff run signoff/opamp.toml`` runs them
+on the schematic at the seven corners of the specification, and at commit
+5863a01 every binding row was met there. The stretch benches, the planted
+faults, ``make crossings`` and the layout are not built yet. Every row that is
+not met or not built is listed in ``signoff/pending``, which CI prints on
+every run.
 
 Findings of the design review
 -----------------------------
@@ -66,7 +70,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        unit 1.136 of typical at the high corner and 0.873 at the low one, and
        ``gusla size`` reads those parameters. It centres gm1/(2 pi Cc) at
        8.66 MHz at tt, between 6.50 MHz predicted at ``ss_hot`` and 11.67 MHz
-       at ``ff_cold`` (commit 20f750e). The loop bench comes with 0.2.
+       at ``ff_cold`` (commit 20f750e). The loop bench exists and ran at all
+       seven corners on the schematic (commit 5863a01, ``signoff run
+       signoff/opamp.toml``). It measured 6.64 MHz at ``ss_hot``, 8.67 MHz at
+       tt and 11.5 MHz at ``ff_cold``. The extracted runs come with 0.3.
    * - 3
      - With 6.1 uA of tail current at ss -40 C, less the charge of the tail
        node's 40 to 60 fF, rising slew was 5.0 V/us. At the ff -40 C
@@ -78,9 +85,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - ``gusla size`` sizes I5 at the weakest bias current over the corners
        and the crossings, which is ``ff_cold_high_rc``. It gives 10.8 uA at tt
        and a predicted 5.84 V/us there, with 60 fF on the tail node (commit
-       20f750e). These are predictions. The step bench comes with 0.2, the
-       extracted runs with 0.3. The crossing's margin is thin, see case 2 of
-       the second review.
+       20f750e). The step bench exists and ran at all seven corners on the
+       schematic (commit 5863a01). Its least rising slew is 6.12 V/us, at
+       ``ss_cold``. ``make crossings`` is not built yet, so
+       ``ff_cold_high_rc`` has not been simulated. The extracted runs come with
+       0.3. The crossing's margin is thin, see case 2 of the second review.
    * - 4
      - At the ss 125 C low-passive crossing the bias current is 2.09 times
        typical. A 34 uA budget then reaches 71 uA, and the 1.5 pF option
@@ -90,8 +99,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        and 73 uA at that crossing.
      - Supply bench at ``ff_hot``. ``make crossings`` at ``ss_hot_low_rc``.
      - ``gusla size`` predicts 39.4 uA at tt, 57.8 uA at ``ff_hot`` and
-       62.1 uA at ``ss_hot_low_rc`` (commit 20f750e). The supply bench comes
-       with 0.2, the extracted runs with 0.3.
+       62.1 uA at ``ss_hot_low_rc`` (commit 20f750e). The supply bench exists
+       and ran at all seven corners on the schematic (commit 5863a01). It
+       measured 41.2 uA at tt and 65.7 uA at ``ff_hot``. ``make crossings``
+       is not built yet, so ``ss_hot_low_rc`` has not been simulated. The
+       extracted runs come with 0.3.
    * - 5
      - A miss at a crossing, or a planted fault that is built but not caught,
        had no row to be listed under. The locked list of open rows held none,
@@ -112,8 +124,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - medium
      - The quasi-floating gate is dropped (fix 1).
      - Power-up bench, both ramps, at ``ss_cold`` and ``ff_hot``.
-     - Not built. Comes with 0.2, with the rule of case 1 of the second
-       review.
+     - The power-up bench exists with the rule of case 1 of the second
+       review, and ran with both ramps at all seven corners on the schematic
+       (commit 5863a01). The longest settling was 3.09 us, at ``ss_hot`` with
+       the 1 us ramp. The extracted runs come with 0.3.
    * - 7
      - A hot PMOS at L 2 um loses gain through drain-to-body current that
        ``@m[gds]`` does not show. Its gm/gds is 48 to 75 at ff 125 C, which
@@ -127,8 +141,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        125 C, L 2 um and VSD 2 V the pfet's gm/gds is 67 from the drain
        terminal against 230 from ``@m[gds]``, with a body current of 2.1 %
        (``tests/test_gmid_tables.py``, run at commit 20f750e). The sizing's PMOS
-       gain devices use L 1 um. The loop and swing benches come with 0.2, the
-       extracted runs with 0.3.
+       gain devices use L 1 um. The loop and swing benches exist and ran at
+       all seven corners on the schematic (commit 5863a01). At ``ff_hot`` they
+       measured 78.5 dB of DC gain and swing margins of 0.224 V at VSS and
+       0.215 V at VDD, the worst of the seven corners. The extracted runs come
+       with 0.3.
    * - 8
      - The kit gives pfet_g5v0d10v5 a VT mismatch of about 12 mV um, so a pair
        of 3.5/1 to 10/2 has 5 to 9 mV of offset sigma against the 2 mV
@@ -199,9 +216,12 @@ the description of the part it concerns.
        network's reference, so the expected operating point lies 0.6 V from
        where a dead amplifier rests. It requires the output to stay inside the
        settling band until the run ends.
-     - Power-up bench, both ramps. Carried on the pending row
-       ``opamp:spec:power_up/schematic``.
-     - Not built yet.
+     - Power-up bench, both ramps, and its tests on a model that rests at a
+       rail and one whose output never moves.
+     - Covered on the schematic. The bench ran at all seven corners (commit
+       5863a01), and ``tests/test_bench_powerup.py`` holds both failing
+       models. The extracted run comes with 0.3, on the pending row
+       ``opamp:spec:power_up``.
    * - 2
      - A change after release 0.3 can break a binding crossing row unseen.
        ``make crossings`` runs once on the schematic at 0.2 and once on the

@@ -1,0 +1,98 @@
+# Op-amp guide tables
+
+import importlib.util
+import re
+import tomllib
+
+import pytest
+
+from tests.conftest import ROOT
+
+GENERATOR = ROOT / "doc" / "make_opamp_tables.py"
+
+
+def load_generator():
+    """Import doc/make_opamp_tables.py, which is a script and not a package."""
+    spec = importlib.util.spec_from_file_location("make_opamp_tables", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+tables = load_generator()
+
+
+def values_csv(folder, skip=None, replace=None):
+    """Write a values.csv of every column at every corner, each value unique, and return its path."""
+    lines = ["row,where,value,unit,netlist"]
+    number = 0
+    for corner in tables.CORNERS:
+        for name, condition, _ in tables.COLUMNS:
+            number += 1
+            where = f"{corner} {condition}".strip()
+            if (name, where) == skip:
+                continue
+            value = replace if (name, where) == ("gbw", "ss_cold") and replace else f"{number}.5"
+            lines.append(f"{name},{where},{value},x,schematic")
+            lines.append(f"{name},{where},999,x,extracted")
+    path = folder / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_committed_device_table_is_what_the_generator_writes():
+    print("comparing doc/opamp_devices.rst with a fresh table")
+    assert (ROOT / "doc" / "opamp_devices.rst").read_text() == tables.devices_text()
+
+
+def test_device_table_rows_follow_the_sizes_file():
+    text = tables.devices_text()
+    print(text.splitlines()[0])
+    assert "from gusla/blocks/opamp_sizes.toml. Do not edit." in text.splitlines()[0]
+    rows = tables.device_rows(tomllib.loads(tables.SIZES.read_text()))
+    first = rows[0]
+    assert first == ["M1, M2", "input pair (DiffPair)", "pfet", "1.85", "4 a side", "1", "5.40 each"]
+    pull_up = next(row for row in rows if row[0] == "MS1")
+    assert pull_up[5] == "20 x 5 in series"
+
+
+def test_figures_table_takes_the_schematic_values(tmp_path):
+    text = tables.figures_text(values_csv(tmp_path), "commit abc1234, signoff run signoff/opamp.toml")
+    print(text.splitlines()[0])
+    assert "from commit abc1234, signoff run signoff/opamp.toml" in text.splitlines()[0]
+    assert "999" not in text
+
+    # Check that the tt row holds the values in column order, the 1 us ramp before the 100 us one
+    cells = [found.group(1) for found in re.finditer(r"^\s*(?:\* )?- (.*)$", text, re.M)]
+    width = len(tables.COLUMNS) + 1
+    typical = cells[width:2 * width]
+    assert typical == ["tt"] + [f"{number}.5" for number in range(1, width)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing value", "no value of power_up at ff_hot ramp=100u"),
+    ("garbled value", "has the value 'fast', not a number"),
+    ("missing column", "has no column netlist"),
+    ("missing file", "can't read the values"),
+])
+def test_figures_table_refuses_bad_values(tmp_path, case, message):
+    print(f"refusing a values.csv with a {case}")
+    if case == "missing value":
+        path = values_csv(tmp_path, skip=("power_up", "ff_hot ramp=100u"))
+    elif case == "garbled value":
+        path = values_csv(tmp_path, replace="fast")
+    elif case == "missing column":
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit\ndc_gain,tt,80,dB\n")
+    else:
+        path = tmp_path / "missing.csv"
+    with pytest.raises(tables.TableError, match=message):
+        tables.figures_text(path, "a run")
+
+
+def test_command_exits_with_1_on_bad_input(tmp_path, capsys):
+    print("running the figures command on a missing file")
+    assert tables.main(["figures", "--values", str(tmp_path / "missing.csv"), "--run", "a run",
+                        "--out", str(tmp_path / "out.rst")]) == 1
+    assert "ERROR" in capsys.readouterr().err
+    assert not (tmp_path / "out.rst").exists()

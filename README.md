@@ -1,6 +1,6 @@
 # Gusla
 
-Gusla is a Python library of typed layout primitives for SKY130 thick-oxide analog design. It uses the g5v0d10v5 transistors at 3.3 V, the MIM capacitor cap_mim_m3_1 and the poly resistor res_high_po. Each primitive is a frozen dataclass, and its one description writes the SPICE subcircuit, the GDS and the LEF, so the three views of a cell always agree. The two-stage Miller op-amp with a constant-gm bias is built on these primitives later.
+Gusla is a Python library of typed layout primitives for SKY130 thick-oxide analog design. It uses the g5v0d10v5 transistors at 3.3 V, the MIM capacitor cap_mim_m3_1 and the poly resistor res_high_po. Each primitive is a frozen dataclass, and its one description writes the SPICE subcircuit, the GDS and the LEF, so the three views of a cell always agree. The two-stage Miller op-amp with a constant-gm bias is built from these primitives.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ The first `make` creates `.venv` and installs Gusla into it. It does so again wh
 
 ## Sign-off
 
-`make test` runs pytest and then `signoff run signoff/primitives.toml`, and prints the list `signoff/pending` at the end of every run. It fails when pytest or signoff fails.
+`make test` runs pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/opamp.toml`, and prints the list `signoff/pending` at the end of every run. It fails when pytest or either signoff run fails.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list `signoff/pending`, and signoff still exits with 0. SIGNOFF FAIL and SIGNOFF ERROR make `make test` fail.
 
@@ -162,3 +162,25 @@ from gusla.sizing.gmid import table
 point = table("pfet", "tt", 27, 1, 2).at("gm_id_per_v", 10.7)   # type, process, temp, L, VDS
 print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 ```
+
+## Op-amp
+
+`gusla build` also writes the op-amp's netlist, the subcircuit `opamp` with the ports `VDD VSS INP INN OUT`, to `build/spice/opamp.spice` from the committed sizes file. Its devices are instances of the primitives, and its constant-gm bias generator is the subcircuit `cgm_bias`. `make` also sizes the op-amp again into `build/sizes/opamp_sizes.toml`, and the sign-off holds the committed sizes file to it. doc/opamp.rst describes the circuit, its devices and its measured figures.
+
+| Command | What it does |
+|---|---|
+| `.venv/bin/gusla build --sizes FILE` | writes the op-amp's netlist from another sizes file |
+| `.venv/bin/gusla check-netlist FILE...` | refuses any ideal element (an R, C, L, V, I, E, F, G, H or B line) and any `m=` on a subcircuit of the project's own, and names the line |
+| `signoff run signoff/opamp.toml` | runs the op-amp's benches at the seven corners of the specification and holds them to its limits |
+
+The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from `{vdd}`, loads the output with 5 pF and holds the input common mode at half the supply.
+
+| Bench | Figures | What it measures |
+|---|---|---|
+| benches/loop.sp | dc_gain_db, gbw_mhz, pm_deg | loop gain in unity feedback by Middlebrook's double injection |
+| benches/step.sp | slew_rise_v_per_us, slew_fall_v_per_us | a 1 V step in unity gain and back, 20 to 80 % of each edge |
+| benches/swing.sp | low_margin_v, high_margin_v | distance from each rail to where the open-loop gain falls to 60 dB |
+| benches/supply.sp | idd_ua | quiescent current from VDD, bias generator included |
+| benches/powerup.sp | settle_us | settling of a gain of 30 after VDD ramps up in `{ramp}` |
+
+The layout of the op-amp is not built yet, so its rows stay open in `signoff/pending` and `signoff run signoff/opamp.toml` ends with SIGNOFF OPEN.
