@@ -20,6 +20,9 @@ SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 # Match the log lines that void a run
 NGSPICE_ERROR = re.compile(r"^\s*(Error|error:|Fatal)|Simulation interrupted|no simulations run", re.M)
 
+# Match the lines "name = number" that meas and echo print
+FIGURE = re.compile(r"^(\w+) *= *(\S*)\s*$", re.M)
+
 
 def read_layout(data):
     """Read GDS bytes into a klayout.db layout."""
@@ -132,3 +135,37 @@ def run_ngspice(folder, text, name="run"):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     return log, done.returncode == 0 and not NGSPICE_ERROR.search(log)
+
+
+def run_bench(folder, deck, model, body=None, parameters=None):
+    """Run a bench deck on a test model as signoff would, and return the log, its status and its figures.
+
+    The deck is a title line, the supply and parameters that signoff gives, the model and the
+    bench's body after its title line.  The figures are {name: [printed values]}.
+    """
+    text = body if body is not None else deck.read_text()
+    lines = [f"* {deck.stem} bench on {model.name}", ".param vdd=3.3"]
+    lines += [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    lines.append(f'.include "{model}"')
+    log, clean = run_ngspice(folder, "\n".join(lines) + "\n" + text.split("\n", 1)[1])
+    figures = {}
+    for name, value in FIGURE.findall(log):
+        figures.setdefault(name, []).append(value)
+    return log, clean, figures
+
+
+def figure(figures, name, folder):
+    """Return a figure that the bench printed once as a number."""
+    values = figures.get(name, [])
+    assert len(values) == 1, f"{name} printed {len(values)} times, see {folder / 'run.log'}"
+    try:
+        return float(values[0])
+    except ValueError:
+        pytest.fail(f"{name} = {values[0]!r} is not a number, see {folder / 'run.log'}")
+
+
+def printed_figures(folder, deck, model, parameters=None):
+    """Run a bench on a clean ngspice run and return {name: number} of the figures it printed once each."""
+    log, clean, figures = run_bench(folder, deck, model, parameters=parameters)
+    assert clean, f"ngspice failed, see {folder / 'run.log'}"
+    return log, {name: figure(figures, name, folder) for name in figures}

@@ -6,16 +6,13 @@ import re
 
 import pytest
 
-from tests.conftest import ROOT, run_ngspice
+from tests.conftest import ROOT, figure, run_bench
 
 DECK = ROOT / "benches" / "loop.sp"
 MODELS = ROOT / "tests" / "benches"
 
 # Solve by hand with the bench's load on OUT, in F
 LOAD = 5e-12
-
-# Match the lines "name = number" that meas and echo print
-FIGURE = re.compile(r"^(\w+) *= *(\S*)\s*$", re.M)
 
 # Match the bench's load line
 LOAD_LINE = re.compile(r"^CL out 0 5p$", re.M)
@@ -33,31 +30,6 @@ def with_load(body, load):
     changed, count = LOAD_LINE.subn("" if load is None else f"CL out 0 {load}", body)
     assert count == 1, "the deck has no line 'CL out 0 5p'"
     return changed
-
-
-def run_bench(folder, deck, model, body=None):
-    """Run a bench deck on a test model as signoff would, and return the log, its status and its figures.
-
-    The deck is a title line, the supply that signoff gives, the model and the bench's body
-    after its title line.  The figures are {name: [printed values]}.
-    """
-    text = body if body is not None else deck.read_text()
-    lines = [f"* {deck.stem} bench on {model.name}", ".param vdd=3.3", f'.include "{model}"']
-    log, clean = run_ngspice(folder, "\n".join(lines) + "\n" + text.split("\n", 1)[1])
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        figures.setdefault(name, []).append(value)
-    return log, clean, figures
-
-
-def figure(figures, name, folder):
-    """Return a figure that the bench printed once as a number."""
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times, see {folder / 'run.log'}"
-    try:
-        return float(values[0])
-    except ValueError:
-        pytest.fail(f"{name} = {values[0]!r} is not a number, see {folder / 'run.log'}")
 
 
 def loop_gain(values, frequency, load):

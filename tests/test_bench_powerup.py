@@ -5,15 +5,12 @@ import re
 
 import pytest
 
-from tests.conftest import ROOT, run_ngspice
+from tests.conftest import ROOT, printed_figures
 
 BENCH = ROOT / "benches" / "powerup.sp"
 MODELS = ROOT / "tests" / "benches"
 VDD = 3.3
 RAMPS = {"1u": 1e-6, "100u": 100e-6}
-
-# Match the printed figures
-FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
 
 # Set the band and the loop gain of the bench
 BAND = 0.02
@@ -29,20 +26,6 @@ REASONS = {
     "operating_point": "the operating point is more than 0.2 V from a live gain of 30, so settle_us is not printed",
     "end": "the output ends outside the 20 mV band, so settle_us is not printed",
 }
-
-
-def run_bench(folder, model, ramp):
-    """Run benches/powerup.sp on a test model as signoff would at one ramp, and return its log and figures."""
-    body = BENCH.read_text().split("\n", 1)[1]
-    text = "\n".join([f"* Power-up bench on {model.name}", f".param vdd={VDD}", f".param ramp={ramp}",
-                      f'.include "{model}"', body])
-    log, clean = run_ngspice(folder, text, "powerup")
-    assert clean, f"ngspice failed, see {folder / 'powerup.log'}"
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        assert name not in figures, f"{name} is printed twice"
-        figures[name] = float(value)
-    return log, figures
 
 
 def settle_by_hand(time_constant, ramp):
@@ -78,7 +61,7 @@ def test_first_order_settling(tmp_path, model, time_constant, ramp):
     expected = settle_by_hand(time_constant, RAMPS[ramp])
     print(f"running the power-up bench on {model} ({time_constant * 1e6:g} us) with a {ramp} ramp, "
           f"expecting {expected:.4f} us by hand")
-    log, figures = run_bench(tmp_path, MODELS / model, ramp)
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / model, {"ramp": ramp})
     print(f"  settle_us = {figures.get('settle_us')}")
     if expected == 0:
         assert figures["settle_us"] == 0
@@ -91,7 +74,7 @@ def test_late_excursion_is_seen(tmp_path, ramp):
     expected = late_settle_by_hand(RAMPS[ramp])
     print(f"running the power-up bench on a model disturbed from 220 us to 250 us with a {ramp} ramp, "
           f"expecting {expected:.3f} us by hand")
-    log, figures = run_bench(tmp_path, MODELS / "opamp_settle_late.spice", ramp)
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / "opamp_settle_late.spice", {"ramp": ramp})
     print(f"  settle_us = {figures.get('settle_us')}")
     assert figures["settle_us"] == pytest.approx(expected, rel=TOLERANCE)
 
@@ -106,7 +89,7 @@ def test_late_excursion_is_seen(tmp_path, ramp):
 def test_dead_amplifier_prints_no_settle_time(tmp_path, model, reason, ramp):
     print(f"running the power-up bench on {model} with a {ramp} ramp, "
           f"expecting the bench to say that {REASONS[reason]}")
-    log, figures = run_bench(tmp_path, MODELS / model, ramp)
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / model, {"ramp": ramp})
     for line in re.findall(r"^powerup: .*$", log, re.M):
         print(f"  {line}")
     print(f"  figures {figures}")

@@ -2,8 +2,8 @@
 
 import pytest
 
-from tests.conftest import ROOT
-from tests.test_bench_loop import figure, model_values, run_bench, with_load
+from tests.conftest import ROOT, figure, run_bench
+from tests.test_bench_loop import model_values, with_load
 
 DECK = ROOT / "benches" / "step.sp"
 MODELS = ROOT / "tests" / "benches"

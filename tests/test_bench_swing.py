@@ -5,14 +5,13 @@ import re
 
 import pytest
 
-from tests.conftest import ROOT, run_ngspice
+from tests.conftest import ROOT, printed_figures
 
 BENCH = ROOT / "benches" / "swing.sp"
 MODELS = ROOT / "tests" / "benches"
 VDD = 3.3
 
-# Match the printed figures and the offset found in unity gain
-FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)\s*$", re.M)
+# Match the offset found in unity gain
 OFFSET = re.compile(r"^swing: offset (\S+) mV in unity gain$", re.M)
 
 # Set the laws of the test models, as their files give them
@@ -29,19 +28,6 @@ CLIP_LOW_MARGIN = 0.2
 # from neighbouring points puts the tanh law's level there within about 0.1 mV. On the hard clip
 # the slope falls from 1e4 to 0 within one point, so the bench reads the clip level itself.
 TOLERANCE = 1e-3
-
-
-def run_bench(folder, model):
-    """Run benches/swing.sp on a test model as signoff would, and return its log and figures."""
-    body = BENCH.read_text().split("\n", 1)[1]
-    text = "\n".join([f"* Swing bench on {model.name}", f".param vdd={VDD}", f'.include "{model}"', body])
-    log, clean = run_ngspice(folder, text, "swing")
-    assert clean, f"ngspice failed, see {folder / 'swing.log'}"
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        assert name not in figures, f"{name} is printed twice"
-        figures[name] = float(value)
-    return log, figures
 
 
 def smooth_margins():
@@ -66,7 +52,7 @@ def test_smooth_law_margins(tmp_path):
     low, high = smooth_margins()
     print(f"running the swing bench on a tanh law with a 3 mV offset, expecting low {low:.4f} V "
           f"and high {high:.4f} V by hand")
-    log, figures = run_bench(tmp_path, MODELS / "opamp_swing_smooth.spice")
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / "opamp_swing_smooth.spice")
     offset = read_offset(log)
     print(f"  offset {offset:.4f} mV, by hand {1e3 * OFFSET_V * GAIN / (1 + GAIN):.4f} mV")
     print(f"  low_margin_v = {figures.get('low_margin_v')}, high_margin_v = {figures.get('high_margin_v')}")
@@ -83,7 +69,7 @@ def test_smooth_law_margins(tmp_path):
 def test_hard_clip_margins_are_the_clip_levels(tmp_path):
     print(f"running the swing bench on a hard clip at the same levels, expecting low {CLIP_LOW_MARGIN} V "
           f"and high {CLIP_HIGH_MARGIN} V")
-    log, figures = run_bench(tmp_path, MODELS / "opamp_swing_clip.spice")
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / "opamp_swing_clip.spice")
     low, high = smooth_margins()
     print(f"  low_margin_v = {figures.get('low_margin_v')}, high_margin_v = {figures.get('high_margin_v')}, "
           f"against {low:.4f} V and {high:.4f} V for the tanh law")
@@ -95,7 +81,7 @@ def test_gain_that_never_falls_prints_no_high_margin(tmp_path):
     low, _ = smooth_margins()
     print(f"running the swing bench on a law with no limit above the middle, expecting low {low:.4f} V "
           "and no high_margin_v")
-    log, figures = run_bench(tmp_path, MODELS / "opamp_swing_unbounded.spice")
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / "opamp_swing_unbounded.spice")
     print(f"  figures {figures}")
     assert figures["low_margin_v"] == pytest.approx(low, abs=TOLERANCE)
     assert "high_margin_v" not in figures
