@@ -12,6 +12,8 @@ DEFAULT_CONFIG = "signoff/primitives.toml"
 DEFAULT_LIMITS = "signoff/opamp.limits.toml"
 DEFAULT_CROSSINGS = "signoff/opamp_crossings.limits.toml"
 DEFAULT_SIZES = "gusla/blocks/opamp_sizes.toml"
+DEFAULT_OPAMP_CONFIG = "signoff/opamp.toml"
+DEFAULT_VALUES = "build/signoff/opamp/spec/values.csv"
 
 # Damage the op-amp's input pair, load mirror and resistor array sizes in the fault runs
 RING_FAULT_CELL = "pfet_pair_w7_l4_f4_d1"
@@ -171,6 +173,21 @@ def plot_gmid(arguments):
     return 0
 
 
+def report(arguments):
+    """Print the op-amp's worst-corner figures, or write the mismatch summary of a samples run."""
+    from gusla.report import ReportError, print_report, run_mismatch
+    if not (arguments.mc is None) == (arguments.out is None) == (arguments.run is None):
+        print("gusla report: ERROR: --mc, --out and --run go together", file=sys.stderr)
+        return 2
+    try:
+        if arguments.mc is not None:
+            return run_mismatch(arguments.config, arguments.mc, arguments.out, arguments.run)
+        return print_report(arguments.config, arguments.values)
+    except ReportError as error:
+        print(f"gusla report: ERROR: {error}", file=sys.stderr)
+        return 2
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -199,6 +216,15 @@ def main(argv=None):
     plotter = commands.add_parser("plot-gmid", help="draw the gm/ID tables of both devices as PNG pages")
     plotter.add_argument("--out", default="build/gmid/plots", help="output folder (default build/gmid/plots)")
     plotter.set_defaults(handler=plot_gmid)
+    reporter = commands.add_parser("report", help="print the op-amp's worst-corner figures or write a mismatch summary")
+    reporter.add_argument("--config", default=DEFAULT_OPAMP_CONFIG,
+                          help=f"sign-off configuration (default {DEFAULT_OPAMP_CONFIG})")
+    reporter.add_argument("--values", default=DEFAULT_VALUES,
+                          help=f"values of a sign-off run (default {DEFAULT_VALUES})")
+    reporter.add_argument("--mc", metavar="VALUES", help="values of a samples run to summarise in place of the table")
+    reporter.add_argument("--out", metavar="FILE", help="markdown file for the mismatch summary")
+    reporter.add_argument("--run", help="the commit and command of the samples run, named in the summary")
+    reporter.set_defaults(handler=report)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

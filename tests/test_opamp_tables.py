@@ -71,8 +71,8 @@ def test_figures_table_takes_the_schematic_values(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("missing value", "no value of power_up at ff_hot ramp=100u"),
-    ("garbled value", "has the value 'fast', not a number"),
-    ("missing column", "has no column netlist"),
+    ("garbled value", "value 'fast' of row .* is not a number"),
+    ("missing column", "no column 'netlist'"),
     ("missing file", "can't read the values"),
 ])
 def test_figures_table_refuses_bad_values(tmp_path, case, message):
@@ -96,3 +96,19 @@ def test_command_exits_with_1_on_bad_input(tmp_path, capsys):
                         "--out", str(tmp_path / "out.rst")]) == 1
     assert "ERROR" in capsys.readouterr().err
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_crossings_table_takes_the_corners_of_its_configuration(tmp_path):
+    corners = tables.config_corners(str(ROOT / "signoff" / "opamp_crossings.toml"))
+    print(f"corners of signoff/opamp_crossings.toml: {', '.join(corners)}")
+    assert corners[0] == "tt" and "ss_cold_3v0" in corners and "ff_cold" not in corners
+    lines = ["row,where,value,unit,netlist"]
+    for corner in corners:
+        for name, condition, _ in tables.COLUMNS:
+            lines.append(f"{name},{f'{corner} {condition}'.strip()},1,x,schematic")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    text = tables.figures_text(path, "a run", corners)
+    assert re.findall(r"^   \* - (\w+)$", text, re.M)[1:] == list(corners)
+    with pytest.raises(tables.TableError, match="no value of dc_gain at tt_cold"):
+        tables.figures_text(path, "a run")
