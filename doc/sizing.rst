@@ -150,7 +150,10 @@ corners.
 Every current is a whole number of units of the bias core's current Ib. The
 PMOS current sources, the input pair and the core's PMOS devices share one
 finger of L 1 um, so that the pair runs at the core's current density and gm1
-follows 1/Rb.
+follows 1/Rb. The nfet sinks of the bias core (MC3, MC4), of the floating
+source (M9) and of the pfet reference (M13) share L 4 um. At L 2 um the drain
+conductance of MC3, whose drain is PB, let a VSS ripple move PB and NB, and
+the op-amp's VSS rejection at 1 kHz was 59.7 dB at ss_hot.
 
 .. list-table::
    :header-rows: 1

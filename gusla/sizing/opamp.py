@@ -46,8 +46,10 @@ FLOATING_UNITS = 2
 REFERENCE_UNITS = 1
 
 # Choose the channel lengths
+# Make the nfet sinks of the bias core, M9 and M13 4 um long. At 2 um the drain conductance of MC3,
+# whose drain is PB, let a VSS ripple move PB and NB enough to leave 59.7 dB of VSS rejection at ss_hot.
 PMOS_LENGTH = 1.0
-SINK_LENGTH = 2.0
+SINK_LENGTH = 4.0
 MIRROR_LENGTH = 2.0
 OUTPUT_LENGTH = 1.0
 
