@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test pictures decks gmid clean
+.PHONY: all test crossings mc pictures decks gmid clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -25,6 +25,16 @@ test: all
 	echo "=== Pending list (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Run the op-amp at the crossings of the specification's ranges, outside CI
+crossings: all
+	signoff run signoff/opamp_crossings.toml
+
+# Run the offset bench on 300 mismatch samples outside CI, and write its report
+mc: all
+	signoff sim signoff/opamp.toml offset --corner tt --samples 300 --schematic
+	$(PYTHON) -m gusla.cli report --mc build/signoff/opamp.sim.offset/spec/values.csv --out doc/offset_mc.md \
+		--run "commit $$(git rev-parse --short HEAD), make mc"
 
 # Draw a picture of every cell
 pictures: all
