@@ -17,13 +17,15 @@ the guard rings, the differential pair, the current mirror, the MIM array and
 the resistor array, with the benches of the pair, the mirror and both arrays,
 and the layout check for rings and dummies. Of release 0.2 the sizing exists:
 the reference's procedure, the gm/ID tables and ``gusla size``, described in
-doc/sizing.rst. So do the op-amp's netlist and the five benches of its binding
-rows, described in doc/opamp.rst. ``signoff run signoff/opamp.toml`` runs them
-on the schematic at the seven corners of the specification, and at commit
-5863a01 every binding row was met there. The stretch benches, the planted
-faults, ``make crossings`` and the layout are not built yet. Every row that is
-not met or not built is listed in ``signoff/pending``, which CI prints on
-every run.
+doc/sizing.rst. So do the op-amp's netlist, the nine benches of its binding
+and stretch rows, its three schematic faults, ``make crossings``, ``make mc``
+and ``gusla report``, described in doc/opamp.rst. ``signoff run
+signoff/opamp.toml`` runs the benches on the schematic at the seven corners
+of the specification, and at commit 57adf31 every binding row was met there
+and every fault was caught. ``make crossings`` met every binding row at the
+seven crossings at the same commit. The layout is not built yet. Every row
+that is not met or not built is listed in ``signoff/pending``, which CI prints
+on every run.
 
 Findings of the design review
 -----------------------------
@@ -53,8 +55,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        committed device sizes, so netlist and layout change together.
      - Fault ``m6_quarter_width`` against ``spec:phase_margin``, on the
        schematic and on the extracted layout.
-     - Not built. The schematic run comes with 0.2, the extracted run
-       with 0.3.
+     - Caught on the schematic. The patch cuts M6 to w 0.44 um in the sizes
+       file, and the phase margin fell to 48.6 to 56.5 deg at all seven
+       corners, least at ``ff_hot`` (commit 57adf31, ``signoff run
+       signoff/opamp.toml``). The extracted run comes with 0.3.
    * - 2
      - At the slowest corner the MIM is 1.136 of typical and gm1 falls to 0.75
        to 0.84 of typical, so a GBW of 6.7 MHz at tt drops to 4.8 to 4.9 MHz,
@@ -71,9 +75,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        ``gusla size`` reads those parameters. It centres gm1/(2 pi Cc) at
        8.66 MHz at tt, between 6.50 MHz predicted at ``ss_hot`` and 11.67 MHz
        at ``ff_cold`` (commit 20f750e). The loop bench exists and ran at all
-       seven corners on the schematic (commit 5863a01, ``signoff run
-       signoff/opamp.toml``). It measured 6.64 MHz at ``ss_hot``, 8.67 MHz at
-       tt and 11.5 MHz at ``ff_cold``. The extracted runs come with 0.3.
+       seven corners on the schematic (commit 57adf31, ``signoff run
+       signoff/opamp.toml``). It measured 6.53 MHz at ``ss_hot``, 8.53 MHz at
+       tt and 11.3 MHz at ``ff_cold``. At the crossings it measured 6.47 MHz
+       at ``ss_cold_3v0`` and 11.0 MHz at ``ss_cold_low_rc`` (same commit,
+       ``make crossings``). The extracted runs come with 0.3.
    * - 3
      - With 6.1 uA of tail current at ss -40 C, less the charge of the tail
        node's 40 to 60 fF, rising slew was 5.0 V/us. At the ff -40 C
@@ -86,10 +92,11 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        and the crossings, which is ``ff_cold_high_rc``. It gives 10.8 uA at tt
        and a predicted 5.84 V/us there, with 60 fF on the tail node (commit
        20f750e). The step bench exists and ran at all seven corners on the
-       schematic (commit 5863a01). Its least rising slew is 6.12 V/us, at
-       ``ss_cold``. ``make crossings`` is not built yet, so
-       ``ff_cold_high_rc`` has not been simulated. The extracted runs come with
-       0.3. The crossing's margin is thin, see case 2 of the second review.
+       schematic (commit 57adf31). Its least rising slew is 6.00 V/us, at
+       ``ss_cold``. ``make crossings`` measured 5.77 V/us at
+       ``ff_cold_high_rc`` and 5.74 V/us at ``ss_cold_3v0``, the least of the
+       crossings (same commit). The extracted runs come with 0.3. The
+       crossings' margin is thin, see case 2 of the second review.
    * - 4
      - At the ss 125 C low-passive crossing the bias current is 2.09 times
        typical. A 34 uA budget then reaches 71 uA, and the 1.5 pF option
@@ -100,10 +107,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Supply bench at ``ff_hot``. ``make crossings`` at ``ss_hot_low_rc``.
      - ``gusla size`` predicts 39.4 uA at tt, 57.8 uA at ``ff_hot`` and
        62.1 uA at ``ss_hot_low_rc`` (commit 20f750e). The supply bench exists
-       and ran at all seven corners on the schematic (commit 5863a01). It
-       measured 41.2 uA at tt and 65.7 uA at ``ff_hot``. ``make crossings``
-       is not built yet, so ``ss_hot_low_rc`` has not been simulated. The
-       extracted runs come with 0.3.
+       and ran at all seven corners on the schematic (commit 57adf31). It
+       measured 40.5 uA at tt and 64.0 uA at ``ff_hot``. ``make crossings``
+       measured 64.3 uA at ``ss_hot_low_rc`` (same commit). The extracted runs
+       come with 0.3.
    * - 5
      - A miss at a crossing, or a planted fault that is built but not caught,
        had no row to be listed under. The locked list of open rows held none,
@@ -114,9 +121,12 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        for each named fault.
      - The lock check of ``signoff run signoff/primitives.toml``.
        ``make crossings``.
-     - Covered now. The lock check passes, and every row of
-       ``signoff/pending`` is on the locked list or starts with ``tool:``.
-       ``make crossings`` comes with 0.2.
+     - Covered. The lock check passes, and every row of ``signoff/pending``
+       is on the locked list or starts with ``tool:``. ``make crossings``
+       runs ``signoff run signoff/opamp_crossings.toml``, whose ten
+       ``/schematic`` rows were dropped once it met them (commit 57adf31). The
+       three schematic faults are caught, so no ``opamp:faults:`` row is
+       listed.
    * - 6
      - With a quasi-floating gate, about 1.1 pC must reach the coupling
        capacitor through a resistor that carries about 20 nA. The output then
@@ -126,8 +136,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Power-up bench, both ramps, at ``ss_cold`` and ``ff_hot``.
      - The power-up bench exists with the rule of case 1 of the second
        review, and ran with both ramps at all seven corners on the schematic
-       (commit 5863a01). The longest settling was 3.09 us, at ``ss_hot`` with
-       the 1 us ramp. The extracted runs come with 0.3.
+       (commit 57adf31). The longest settling was 3.19 us, at ``ss_hot`` with
+       the 1 us ramp, and 3.13 us at the crossings. The extracted runs come
+       with 0.3.
    * - 7
      - A hot PMOS at L 2 um loses gain through drain-to-body current that
        ``@m[gds]`` does not show. Its gm/gds is 48 to 75 at ff 125 C, which
@@ -142,9 +153,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        terminal against 230 from ``@m[gds]``, with a body current of 2.1 %
        (``tests/test_gmid_tables.py``, run at commit 20f750e). The sizing's PMOS
        gain devices use L 1 um. The loop and swing benches exist and ran at
-       all seven corners on the schematic (commit 5863a01). At ``ff_hot`` they
-       measured 78.5 dB of DC gain and swing margins of 0.224 V at VSS and
-       0.215 V at VDD, the worst of the seven corners. The extracted runs come
+       all seven corners on the schematic (commit 57adf31). At ``ff_hot`` they
+       measured 79.3 dB of DC gain and swing margins of 0.216 V at VSS and
+       0.208 V at VDD, the worst of the seven corners. The extracted runs come
        with 0.3.
    * - 8
      - The kit gives pfet_g5v0d10v5 a VT mismatch of about 12 mV um, so a pair
@@ -154,9 +165,12 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The pair gets about 110 um2 of gate area. The area is set after I5,
        because it loads the tail node and lowers the mirror pole.
      - Offset bench with 40 samples in CI. ``make mc`` with 300 samples.
-     - The sweep holds the pair cell ``pfet_pair_w7_l4_f4_d1``, 112 um2 of
-       gate a side. The offset bench comes with 0.2. The plan names no
-       release for ``make mc``.
+     - Not fixed, and the stretch row is missed. The sweep holds the pair cell
+       ``pfet_pair_w7_l4_f4_d1``, 112 um2 of gate a side, but ``gusla size``
+       gave the op-amp ``pfet_pair_w1p85_l1_f4_d1``, 7.4 um2 a side. The
+       offset bench measured a sigma of 8.85 mV on 40 samples in CI, and
+       ``make mc`` 9.62 mV on 300 samples, worst sample 31.1 mV (commit
+       57adf31). Listed as ``gusla:stretch:offset_sigma``.
    * - 9
      - The thermal noise floor at a gm1 of 47 uS is about 37 nV per root
        hertz. The 15 nV stretch row needs gm1 near 265 uS and more than 55 uA
@@ -165,7 +179,12 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - None within the current budget. The stretch row stays printed as unmet,
        and the datasheet gives the measured noise.
      - Noise bench at tt.
-     - Not built. The bench comes with 0.2, the datasheet with 0.4.
+     - The noise bench exists and runs at all seven corners. It measured 396
+       to 462 nV/rtHz at 1 kHz (commit 57adf31), where flicker noise of the
+       bias core, the nfet load mirror and M9 dominates. The thermal floor
+       from the gm1 of 56.3 uS simulated at tt at commit a5c928f is
+       29.9 nV/rtHz. Listed as
+       ``gusla:stretch:noise``. The datasheet comes with 0.4.
    * - 10
      - The shared Rz and Rb array needs about 20 strips, more than the sweep's
        largest array of 12 units. The op-amp's CI work takes 35 to 45 minutes
@@ -176,9 +195,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Primitive sweep in CI. CI wall time on 2 cores.
      - The sweep holds resistor arrays of up to 24 units, among them the
        op-amp's ``res_w1p41_l10_rz4_rb20_d1`` of 4 + 20 units, since commit
-       14d26f4. CI's wall time on 2 cores is measured once the op-amp's runs
-       come with 0.2. The primitive sweep alone took about 30 s
-       of ``.ci/run`` on this machine's 8 cores.
+       14d26f4. ``.ci/run`` on a clean clone pinned to 2 cores took 5 min
+       46 s at commit bbe9f82, with the op-amp's five binding benches. The
+       full op-amp sign-off with nine benches, 40 mismatch samples and three
+       faults took 2 min 39 s on 2 cores at commit 57adf31.
 
 Cases of the second review
 --------------------------
@@ -239,4 +259,7 @@ the description of the part it concerns.
        being released, for every release from 0.3 on.
      - ``make crossings`` on the extracted layout. Carried on the pending row
        ``gusla:run:crossings``.
-     - Not built yet.
+     - ``make crossings`` exists and met every binding row on the schematic
+       (commit 57adf31). Its least rising slew was 5.74 V/us at
+       ``ss_cold_3v0``, against 6.00 V/us at ``ss_cold`` in CI. The extracted
+       run comes with 0.3.

@@ -198,7 +198,7 @@ primitive once, so that a size the library does not allow fails here.
 Predicted figures
 -----------------
 
-``gusla size`` printed these at commit 20f750e. GBW is gm1/(2 pi Cc), with the
+``gusla size`` printed these at commit e2c16f5. GBW is gm1/(2 pi Cc), with the
 kit's Cc and 4.8 % more for wiring, which the extracted 10 um unit of the MIM
 bench showed.
 
@@ -218,77 +218,77 @@ bench showed.
      - 9.75
      - 39.4
      - 78.1
-     - 85.1
+     - 85.5
    * - tt_cold
      - 1.13
      - 8.92
      - 8.13
      - 33.0
      - 79.2
-     - 87.9
+     - 88.3
    * - tt_hot
      - 1.63
      - 8.22
      - 11.77
      - 47.5
      - 77.0
-     - 81.6
+     - 82.0
    * - ss_cold
      - 0.97
      - 7.04
      - 6.22
      - 28.5
      - 83.3
-     - 88.3
+     - 88.7
    * - ss_hot
      - 1.40
      - 6.50
      - 8.98
      - 40.8
      - 81.1
-     - 82.2
+     - 82.7
    * - ff_cold
      - 1.37
      - 11.67
      - 11.18
      - 40.0
      - 74.7
-     - 87.2
+     - 87.6
    * - ff_hot
      - 1.99
      - 10.74
      - 16.26
      - 57.8
      - 72.5
-     - 80.6
+     - 81.1
    * - ss_cold_low_rc
      - 1.48
      - 11.64
      - 12.09
      - 43.2
      - 75.2
-     - 86.6
+     - 87.0
    * - ss_hot_low_rc
      - 2.13
      - 10.69
      - 17.48
      - 62.1
      - 72.8
-     - 79.9
+     - 80.3
    * - ff_cold_high_rc
      - 0.91
      - 7.05
      - 5.84
      - 26.8
      - 82.9
-     - 88.7
+     - 89.1
    * - ff_hot_high_rc
      - 1.33
      - 6.51
      - 8.49
      - 38.7
      - 80.9
-     - 82.6
+     - 83.1
 
 The two 3.0 V crossings predict the same figures as ss_cold and ff_hot, but
 leave the tail device 0.25 V at ss_cold_3v0, against its VDS(sat) of 0.13 V.

@@ -171,7 +171,10 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 |---|---|
 | `.venv/bin/gusla build --sizes FILE` | writes the op-amp's netlist from another sizes file |
 | `.venv/bin/gusla check-netlist FILE...` | refuses any ideal element (an R, C, L, V, I, E, F, G, H or B line) and any `m=` on a subcircuit of the project's own, and names the line |
-| `signoff run signoff/opamp.toml` | runs the op-amp's benches at the seven corners of the specification and holds them to its limits |
+| `signoff run signoff/opamp.toml` | runs the op-amp's benches at the seven corners of the specification, holds them to its limits and plants its three faults |
+| `.venv/bin/gusla report` | prints the worst value of each row over the corners of the last sign-off run, with the worst phase margin and the least swing |
+| `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows at the crossings of the specification's ranges, outside CI |
+| `make mc` | runs the offset bench on 300 mismatch samples outside CI and writes `doc/offset_mc.md` |
 
 The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from `{vdd}`, loads the output with 5 pF and holds the input common mode at half the supply.
 
@@ -182,5 +185,11 @@ The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from
 | benches/swing.sp | low_margin_v, high_margin_v | distance from each rail to where the open-loop gain falls to 60 dB |
 | benches/supply.sp | idd_ua | quiescent current from VDD, bias generator included |
 | benches/powerup.sp | settle_us | settling of a gain of 30 after VDD ramps up in `{ramp}` |
+| benches/offset.sp | vos_mv | signed input offset in unity gain, on 40 mismatch samples at tt |
+| benches/psrr.sp | vdd_1khz_db, vss_1khz_db | rejection of a 1 kHz ripple on each supply in unity gain |
+| benches/noise.sp | input_nv_per_rthz_1khz | input-referred noise density at 1 kHz in unity gain |
+| benches/thd.sp | thd_db | distortion of a 2 Vpp, 1 kHz output in a gain of 30 |
+
+The first five benches feed the binding rows. The last four feed the stretch rows, which signoff prints and which gate nothing. An unmet stretch row is listed in `signoff/pending` as `gusla:stretch:ROW`.
 
 The layout of the op-amp is not built yet, so its rows stay open in `signoff/pending` and `signoff run signoff/opamp.toml` ends with SIGNOFF OPEN.
