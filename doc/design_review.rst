@@ -195,10 +195,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Primitive sweep in CI. CI wall time on 2 cores.
      - The sweep holds resistor arrays of up to 24 units, among them the
        op-amp's ``res_w1p41_l10_rz4_rb20_d1`` of 4 + 20 units, since commit
-       14d26f4. ``.ci/run`` on a clean clone pinned to 2 cores took 5 min
-       46 s at commit bbe9f82, with the op-amp's five binding benches. The
-       full op-amp sign-off with nine benches, 40 mismatch samples and three
-       faults took 2 min 39 s on 2 cores at commit 57adf31.
+       14d26f4. ``.ci/run`` on a clean clone pinned to 2 cores took 6 min
+       27 s at commit b80fd36, with an empty HOME. It ran the op-amp's nine
+       benches with 40 mismatch samples and its three faults, and its
+       op-amp sign-off took about 2 min 40 s of that.
 
 Cases of the second review
 --------------------------
