@@ -17,6 +17,15 @@ Sizes are in um, on the 5 nm grid. A size that the kit or the drawing does
 not allow raises ``ValueError`` naming the field, its value and the allowed
 range, before anything is written.
 
+Gate lengths stop at 20.2 um for every primitive built on MOS rows, because
+the kit's continuous models, which signoff and the gm/ID tables load, end
+their last bin of ``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5`` there. ngspice
+finds no model for a longer device and stops with "could not find a valid
+modelname", so a cell that it could not simulate is refused when you create
+it. The library draws and simulates every length from 0.5 to 20.2 um. Where
+you need a weaker device, put several in series, as the op-amp's start-up
+pull-up does with five 20 um pieces.
+
 MOS finger device
 -----------------
 
@@ -33,7 +42,7 @@ MOS finger device
    * - w, finger width
      - 0.42 to 100 um
    * - l, gate length
-     - 0.5 to 20 um, where the kit's models end
+     - 0.5 to 20.2 um, where the kit's models end
    * - fingers
      - 1 to 64
 
@@ -121,7 +130,7 @@ in common centroid on one diffusion row.
    * - w, finger width
      - 0.42 to 100 um
    * - l, gate length
-     - 0.5 to 20 um, where the kit's models end
+     - 0.5 to 20.2 um, where the kit's models end
    * - fingers, a side
      - even, 2 to 16
    * - dummies, at each end
@@ -179,7 +188,7 @@ gate, tied to DIN, and one source S.
    * - w, finger width
      - 0.42 to 100 um
    * - l, gate length
-     - 0.5 to 20 um, where the kit's models end
+     - 0.5 to 20.2 um, where the kit's models end
    * - ratio, m:n in unit fingers
      - whole numbers 1 to 8 each
    * - dummies, at each end

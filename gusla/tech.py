@@ -115,8 +115,10 @@ MOS_MIN_W = 0.42
 MOS_MAX_W = 100.0
 MOS_MIN_L = RULES["hvpoly.13"]
 
-# Stop at 20 um, because the combined models that ngspice loads end their bins at 20.2 um
-MOS_MAX_L = 20.0
+# Stop where the models end: the last nhv_model and phv_model bins of the kit's
+# libs.tech/combined/continuous/models_fet.spice have lmax = 20.2 um, and ngspice finds no
+# model for a longer device
+MOS_MAX_L = 20.2
 MOS_MAX_FINGERS = 64
 
 

@@ -4,6 +4,8 @@ import pytest
 
 from gusla import tech
 from gusla.cli import main
+from gusla.primitives.diffpair import DiffPair
+from gusla.primitives.mirror import Mirror
 from gusla.primitives.mos import Mos
 from tests.conftest import read_layout, region
 
@@ -16,7 +18,8 @@ from tests.conftest import read_layout, region
     (dict(type="nokit", w=0.42, l=0.5, fingers=1), "type", "'nokit'"),
     (dict(type="nfet", w=0.42, l=0.5, fingers=65), "fingers", "65"),
     (dict(type="nfet", w=0.4225, l=0.5, fingers=1), "w", "0.4225"),
-    (dict(type="nfet", w=0.42, l=20.005, fingers=1), "l", "20.005"),
+    (dict(type="nfet", w=0.42, l=20.205, fingers=1), "l", "20.205"),
+    (dict(type="pfet", w=0.42, l=20.205, fingers=1), "l", "20.205"),
     (dict(type="nfet", w=0.42, l=0.5, fingers=2.0), "fingers", "2.0"),
 ])
 def test_size_past_limit_is_refused(fields, field, value):
@@ -32,6 +35,27 @@ def test_smallest_legal_size_is_accepted():
     print("accepting the smallest legal size")
     assert Mos("nfet", 0.42, 0.5, 1).name == "nfet_w0p42_l0p5_f1"
     assert Mos("pfet", 0.42, 0.5, 64).fingers == 64
+
+
+@pytest.mark.parametrize("type", ["nfet", "pfet"])
+def test_longest_modelled_length_is_accepted_and_built(tmp_path, type):
+    print(f"building a {type} at the models' last length, {tech.MOS_MAX_L} um")
+    mos = Mos(type, 0.42, 20.2, 1)
+    mos.write(tmp_path)
+    layout = read_layout(mos.gds())
+    gate = region(layout, tech.POLY) & region(layout, tech.DIFF)
+    assert gate.area() * layout.dbu ** 2 == pytest.approx(0.42 * 20.2, abs=1e-6)
+    assert "l=20.2\n" in mos.spice()
+    assert (tmp_path / "gds" / f"{mos.name}.gds").exists()
+
+
+@pytest.mark.parametrize("part", [DiffPair, Mirror])
+@pytest.mark.parametrize("type", ["nfet", "pfet"])
+def test_rows_past_the_models_last_length_are_refused(part, type):
+    print(f"refusing a {part.__name__} {type} of l 20.205 um")
+    with pytest.raises(ValueError, match=r"^l = 20.205 .*allowed 0.5 to 20.2 um"):
+        part(type, 0.42, 20.205)
+    assert part(type, 0.42, 20.2).l == 20.2
 
 
 def test_latchup_distance_is_refused():

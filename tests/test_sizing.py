@@ -217,18 +217,31 @@ def test_misses_are_refused_and_nothing_is_written(tmp_path):
     assert not out.exists()
 
 
+def kit_header(title, corner, kit):
+    """Return a deck's title, the kit's models at a corner of the limits, and its supply."""
+    files = [f"parameters_fet_{corner.process}", f"parameters_res_{corner.res}", f"parameters_cap_{corner.cap}",
+             "models_global", "models_fet", "models_resistors", "models_capacitors", "models_diodes"]
+    lines = [f"* {title}, written by tests/test_sizing.py",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {kit}/{name}.spice" for name in files]
+    return lines + [f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd:g}"]
+
+
+def kit_path():
+    """Return the folder of the kit's continuous models."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set, so the kit's models can't be found")
+    return f"{pdk}/sky130A/libs.tech/combined/continuous"
+
+
 def core_deck(sizes_file, corner, kit):
     """Write the bias core of the sizes file as an ngspice deck at a corner of the limits."""
     sizes = tomllib.loads(sizes_file.read_text())
     devices = {device["name"]: device for device in sizes["mos"]}
     resistors = sizes["resistors"]
-    files = [f"parameters_fet_{corner.process}", f"parameters_res_{corner.res}", f"parameters_cap_{corner.cap}",
-             "models_global", "models_fet", "models_resistors", "models_capacitors", "models_diodes"]
-    lines = ["* Bias core of the sized op-amp, written by tests/test_sizing.py",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {kit}/{name}.spice" for name in files]
-    lines += [f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd:g}", "vsense vdd diode_source 0"]
+    lines = kit_header("Bias core of the sized op-amp", corner, kit) + ["vsense vdd diode_source 0"]
 
     # Repeat each finger as its own instance
     def fingers(name, drain, gate, source, body):
@@ -255,10 +268,7 @@ def core_deck(sizes_file, corner, kit):
 
 def test_bias_core_against_ngspice(tmp_path, sized):
     out, sizes, predictions = sized[0], sized[2], sized[3]
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set, so the kit's models can't be found")
-    kit = f"{pdk}/sky130A/libs.tech/combined/continuous"
+    kit = kit_path()
 
     # Simulate the core at the corner that binds the slew rate
     binding = opamp.binding_corners(predictions)["slew"]
@@ -273,6 +283,36 @@ def test_bias_core_against_ngspice(tmp_path, sized):
     print(f"core current {simulated * 1e6:.3f} uA in ngspice, {prediction.core_current * 1e6:.3f} uA predicted, "
           f"{100 * (prediction.core_current / simulated - 1):+.1f} %")
     assert prediction.core_current == pytest.approx(simulated, rel=0.15)
+
+
+def pull_up_deck(sizes_file, corner, kit):
+    """Write the start-up pull-up of the sizes file, pieces in series into a grounded SU, as a deck."""
+    device = next(device for device in tomllib.loads(sizes_file.read_text())["mos"] if device["name"] == "MS1")
+    pieces = device.get("series", 1)
+    nodes = ["vdd"] + [f"piece_{number}" for number in range(1, pieces)] + ["su"]
+    lines = kit_header("Start-up pull-up of the sized op-amp", corner, kit) + ["vsense su 0 0"]
+    lines += [f"xms1_{number} {nodes[number + 1]} 0 {nodes[number]} vdd sky130_fd_pr__pfet_g5v0d10v5 "
+              f"w={device['w']} l={device['l']}" for number in range(pieces)]
+    lines += [".control", "set num_threads=1", "op", "print i(vsense)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_start_up_pull_up_against_ngspice(tmp_path, sized, corner):
+    out, predictions = sized[0], sized[3]
+    prediction = next(found for found in predictions if found.corner.name == corner)
+
+    # Hold SU at VSS, as the running core does through MS2
+    print(f"running the start-up pull-up at {corner} in ngspice")
+    log, clean = run_ngspice(tmp_path, pull_up_deck(out, prediction.corner, kit_path()), "pull_up")
+    found = re.search(r"^i\(vsense\) = (\S+)", log, re.M)
+    assert clean and found, f"ngspice failed, see {tmp_path / 'pull_up.log'}"
+
+    # Hold the 1/L scaling of the L 4 um table within 30 %
+    simulated = float(found.group(1))
+    print(f"pull-up current {simulated * 1e9:.1f} nA in ngspice, {prediction.startup_current * 1e9:.1f} nA "
+          f"predicted, {100 * (prediction.startup_current / simulated - 1):+.1f} %")
+    assert prediction.startup_current == pytest.approx(simulated, rel=0.30)
 
 
 def test_command_line_fails_on_a_missing_limits_file(tmp_path, capsys):
