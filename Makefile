@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test crossings mc pictures decks gmid clean
+.PHONY: all test crossings mc offset-budget supply-paths pictures decks gmid clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -35,6 +35,14 @@ mc: all
 	signoff sim signoff/opamp.toml offset --corner tt --samples 300 --schematic
 	$(PYTHON) -m gusla.cli report --mc build/signoff/opamp.sim.offset/spec/values.csv --out doc/offset_mc.md \
 		--run "commit $$(git rev-parse --short HEAD), make mc"
+
+# Measure each transistor's offset sensitivity and share at tt, outside CI
+offset-budget: all
+	$(PYTHON) -m gusla.cli offset-budget
+
+# Split the rejection of a VDD and a VSS ripple by path at every corner, outside CI
+supply-paths: all
+	$(PYTHON) -m gusla.cli supply-paths
 
 # Draw a picture of every cell
 pictures: all

@@ -56,8 +56,8 @@ The gm/ID tables
 
 ``make gmid`` runs ``data/gmid/make_tables.py``. It sweeps
 ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5`` at tt,
-ss and ff, at -40, 27 and 125 C, for L of 0.5, 1, 2, 3 and 4 um and VDS of
-0.3, 1 and 2 V, and writes one CSV table for each, 270 in all. It runs one
+ss and ff, at -40, 27 and 125 C, for L of 0.5, 1, 2, 3, 4, 6, 8, 12, 16 and
+20 um and VDS of 0.3, 1 and 2 V, and writes one CSV table for each, 540 in all. It runs one
 ngspice for each device, process and temperature, each on one thread in its own
 folder under ``build/gmid/``, spread over the cores, and prints a line for
 each table. On this machine's 8 cores it takes about 30 s.
@@ -327,7 +327,7 @@ Tests
    * - ``tests/test_miller.py``
      - every printed result of the lesson, to its printed digits
    * - ``tests/test_gmid_tables.py``
-     - all 270 tables with their headers, one row of each device against a
+     - all 540 tables with their headers, one row of each device against a
        direct ngspice run within 2 %, ``@m[gds]`` more than twice off for the
        pfet, and the generator reproducing the committed nfet tables at tt,
        27 C

@@ -188,6 +188,22 @@ def report(arguments):
         return 2
 
 
+def offset_budget(arguments):
+    """Measure each transistor's offset sensitivity on the netlist and print its share of the offset."""
+    from gusla.sensitivity import default_jobs, run_offset_budget
+    names = arguments.devices.split(",") if arguments.devices else None
+    jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
+    return run_offset_budget(arguments.sizes, arguments.netlist, arguments.out, jobs, names)
+
+
+def supply_paths(arguments):
+    """Split the op-amp's rejection of a supply ripple into the paths of its instance groups."""
+    from gusla.sensitivity import default_jobs, run_supply_paths
+    corners = arguments.corner.split(",") if arguments.corner else None
+    jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
+    return run_supply_paths(arguments.sizes, arguments.netlist, arguments.out, jobs, corners)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -225,6 +241,24 @@ def main(argv=None):
     reporter.add_argument("--out", metavar="FILE", help="markdown file for the mismatch summary")
     reporter.add_argument("--run", help="the commit and command of the samples run, named in the summary")
     reporter.set_defaults(handler=report)
+    budgeter = commands.add_parser("offset-budget", help="measure each transistor's offset sensitivity and share at tt")
+    budgeter.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
+    budgeter.add_argument("--netlist", default="build/spice/opamp.spice",
+                          help="op-amp netlist written from the sizes (default build/spice/opamp.spice)")
+    budgeter.add_argument("--out", default="build/sensitivity", help="folder of the runs (default build/sensitivity)")
+    budgeter.add_argument("-j", "--jobs", type=int, help="runs at a time, one ngspice thread each "
+                          "(default the cores this process may use)")
+    budgeter.add_argument("--devices", help="devices to run, with commas between them (default all)")
+    budgeter.set_defaults(handler=offset_budget)
+    splitter = commands.add_parser("supply-paths", help="split the rejection of a VDD and a VSS ripple by path")
+    splitter.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
+    splitter.add_argument("--netlist", default="build/spice/opamp.spice",
+                          help="op-amp netlist written from the sizes (default build/spice/opamp.spice)")
+    splitter.add_argument("--out", default="build/sensitivity", help="folder of the runs (default build/sensitivity)")
+    splitter.add_argument("-j", "--jobs", type=int, help="runs at a time, one ngspice thread each "
+                          "(default the cores this process may use)")
+    splitter.add_argument("--corner", help="corners, with commas between them (default the seven of the limits)")
+    splitter.set_defaults(handler=supply_paths)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 

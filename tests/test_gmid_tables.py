@@ -17,7 +17,7 @@ GENERATOR = TABLES / "make_tables.py"
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
-LENGTHS = (0.5, 1, 2, 3, 4)
+LENGTHS = (0.5, 1, 2, 3, 4, 6, 8, 12, 16, 20)
 DRAIN_VOLTAGES = (0.3, 1, 2)
 WIDTH = 2
 COLUMNS = "vgs_v,id_w_a_per_um,gm_id_per_v,gm_gds,ft_hz,vdsat_v"
@@ -49,7 +49,7 @@ def table_name(device, process, temperature, length, drain):
 
 
 def every_table():
-    """Return (file name, device, process, temperature, length, drain) of all 270 tables."""
+    """Return (file name, device, process, temperature, length, drain) of all 540 tables."""
     return [(table_name(device, process, temperature, length, drain), device, process, temperature, length, drain)
             for device in DEVICES for process in PROCESSES for temperature in TEMPERATURES
             for length in LENGTHS for drain in DRAIN_VOLTAGES]

@@ -17,10 +17,12 @@ LIMITS = {"dc_gain": (75, None), "gbw": (5, None), "gbw_ceiling": (None, 15), "p
 
 def fake_prediction(name, **figures):
     """Return a prediction whose figures are all typical but those given."""
-    typical = dict(core_current=1.5e-6, tail=12e-6, input_gm=47e-6, output_current=14e-6, output_gm=400e-6,
+    typical = dict(core_current=1.5e-6, tail=12e-6, input_gm=47e-6, mirror_gm=20e-6, feed_gm=10e-6, sink_gm=12e-6,
+                   first_gain=200.0, tail_capacitance=100e-15, output_current=14e-6, output_gm=400e-6,
                    miller=1e-12, nulling=15e3, bias=90e3, gbw=7.5e6, gbw_bench=7.5e6, slew=8e6,
                    supply_current=35e-6, phase_margin=70.0, unity_frequency=7e6, gain_db=85.0,
-                   second_pole=12e6, zero=12e6, resistor_pole=80e6, mirror_pole=100e6, tail_headroom=0.4,
+                   second_pole=12e6, zero=12e6, resistor_pole=80e6, mirror_pole=100e6, pair_zero=90e6,
+                   tail_headroom=0.4,
                    tail_vdsat=0.2, output_vdsat=(0.1, 0.1), startup_current=0.3e-6)
     typical.update(figures)
     return opamp.Prediction(corner=Corner(name, "tt", 3.3, 27), **typical)
@@ -76,7 +78,7 @@ def two_pole_by_hand(gain, first, second):
 
 def test_margin_of_a_two_pole_loop_by_hand():
     far = 1e15
-    parts = {"gain": 1e4, "first": 100.0, "second": 10e6, "fourth": far, "zero": far, "mirror": far}
+    parts = {"gain": 1e4, "first": 100.0, "second": 10e6, "fourth": far, "zero": far, "mirror": far, "pair": far}
     for second in (10e6, 1e6):
         unity, expected = two_pole_by_hand(1e4, 100.0, second)
         found_unity, found_margin = opamp.margin({**parts, "second": second})
@@ -167,8 +169,14 @@ def test_prediction_at_tt_by_hand(sized):
     print(f"Cc {typical.miller * 1e12:.4f} pF against {miller_cap * 1e12:.4f} pF by hand")
     assert typical.miller == pytest.approx(miller_cap, rel=1e-3)
 
+    # Work out the tail node from its 60 fF of wiring and a fifth of the pair's gate, from the table
+    pair = opamp.operating_point("pfet", typical.corner, sizes.pair_length, 2, 4 * sizes.pair_width, typical.tail / 2)
+    tail_cap = 60e-15 + 0.2 * pair.cgg
+    print(f"tail node {typical.tail_capacitance * 1e15:.1f} fF against {tail_cap * 1e15:.1f} fF by hand")
+    assert typical.tail_capacitance == pytest.approx(tail_cap, rel=1e-6)
+
     # Work out the slew rate and the GBW product from the tail current and the pair's gm
-    slew = typical.tail / (miller_cap + 60e-15)
+    slew = typical.tail / (miller_cap + tail_cap)
     gbw = typical.input_gm / (2 * math.pi * miller_cap)
     print(f"slew {typical.slew / 1e6:.3f} V/us against {slew / 1e6:.3f}, GBW {typical.gbw / 1e6:.3f} MHz "
           f"against {gbw / 1e6:.3f}")
@@ -178,8 +186,8 @@ def test_prediction_at_tt_by_hand(sized):
     # Expect the bench's GBW figure, |L| times f at 100 kHz, near gm1/(2 pi Cc)
     assert typical.gbw_bench == pytest.approx(typical.gbw, rel=0.05)
 
-    # Count the supply current in units of the core's current: 2 core, 8 tail, 2 floating, 2 references
-    supply = 14 * typical.core_current + typical.output_current + typical.startup_current
+    # Count the supply current in units of the core's current: 2 core, 8 tail, 2 floating, 2 replica, 2 references
+    supply = 16 * typical.core_current + typical.output_current + typical.startup_current
     assert typical.supply_current == pytest.approx(supply, rel=1e-6)
     assert typical.output_current == pytest.approx(sizes.output_fingers * typical.core_current, rel=1e-9)
 

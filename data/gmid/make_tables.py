@@ -21,7 +21,7 @@ KIT_LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
-LENGTHS = (0.5, 1, 2, 3, 4)
+LENGTHS = (0.5, 1, 2, 3, 4, 6, 8, 12, 16, 20)
 DRAIN_VOLTAGES = (0.3, 1, 2)
 
 # Draw one finger of 2 um, inside the kit's 1 to 3 um width bin of both devices, where most

@@ -18,8 +18,12 @@ class Opamp(Block):
     """The two-stage Miller op-amp with a constant-gm bias and a class-AB output.
 
     The PMOS pair M1, M2 with its tail M5 drives the NMOS mirror M3, M4, whose output G6
-    is the gate of the pull-down M6.  The floating source MB1, MB2 between G6 and G7, fed
-    by M8 and sunk by M9, drives the pull-up M7.  Two translinear loops set the output
+    is the gate of the pull-down M6.  The pair's n-well is on VDD, so that its gates load the
+    tail node little.  The floating source MB1, MB2 between G6 and G7, fed by M8 and sunk by
+    M9, drives the pull-up M7.  M8 mirrors the replica diode M16, whose current M17 sinks from
+    NB as M9 does, so that feed and sink carry the same current whatever the bias core's
+    mismatch.  The cascode M18, a copy of MB1 on VB1, holds M17's drain at G6's level, so that
+    a VDD ripple on the diode's node PF leaves M17's current alone.  Two translinear loops set the output
     current: M11 on M12 against MB1 on M6, and M14 under M15 against MB2 under M7.  Cc
     runs from OUT to node CZ and Rz from CZ to G6.  Rz and the bias resistor Rb are units
     of one resistor array.
@@ -53,7 +57,8 @@ class Opamp(Block):
             if isinstance(error, SizesError):
                 raise
             raise SizesError(f"{path}: {error}") from None
-        names = ("M5", "M6", "M7", "MB1", "MB2", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15")
+        names = ("M5", "M6", "M7", "MB1", "MB2", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16",
+                 "M17", "M18")
         self.parts = {name: device(cells, self.path, name) for name in names}
         self.bias = CgmBias(data, cells, self.path)
 
@@ -61,7 +66,7 @@ class Opamp(Block):
         part = self.parts
         return [
             # Input pair, tail and load mirror
-            Instance("XPAIR", self.pair, ("LOAD", "G6", "INN", "INP", "TAIL", "TAIL")),
+            Instance("XPAIR", self.pair, ("LOAD", "G6", "INN", "INP", "TAIL", "VDD")),
             Instance("XM5", part["M5"], ("TAIL", "PB", "VDD", "VDD")),
             Instance("XLOAD", self.load, ("LOAD", "G6", "VSS", "VSS")),
 
@@ -70,8 +75,11 @@ class Opamp(Block):
             Instance("XM7", part["M7"], ("OUT", "G7", "VDD", "VDD")),
             Instance("XMB1", part["MB1"], ("G7", "VB1", "G6", "VSS")),
             Instance("XMB2", part["MB2"], ("G6", "VB2", "G7", "VDD")),
-            Instance("XM8", part["M8"], ("G7", "PB", "VDD", "VDD")),
+            Instance("XM8", part["M8"], ("G7", "PF", "VDD", "VDD")),
             Instance("XM9", part["M9"], ("G6", "NB", "VSS", "VSS")),
+            Instance("XM16", part["M16"], ("PF", "PF", "VDD", "VDD")),
+            Instance("XM17", part["M17"], ("PC", "NB", "VSS", "VSS")),
+            Instance("XM18", part["M18"], ("PF", "VB1", "PC", "VSS")),
 
             # Translinear references
             Instance("XM10", part["M10"], ("VB1", "PB", "VDD", "VDD")),

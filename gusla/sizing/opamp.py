@@ -10,6 +10,7 @@ from scipy.optimize import brentq
 
 from gusla.sizing import kit, miller
 from gusla.sizing.gmid import table
+from gusla.sizing.offset import Group, budget, coefficient
 
 # Read the specification from the locked limits
 LIMITS = Path("signoff/opamp.limits.toml")
@@ -30,7 +31,11 @@ UNCANCELLED_MARGIN = 55.0
 PHASE_MARGIN_TARGET = 65.0
 
 # Estimate the parasitics that the layout adds
-TAIL_CAPACITANCE = 60e-15
+TAIL_WIRING = 60e-15
+
+# Count this share of the input pair's gate capacitance on the tail node. The pair's n-well is on
+# VDD, so the side that a rising step turns off leaves only its overlap and source junction there.
+TAIL_GATE_SHARE = 0.2
 GATE_WIRING = 40e-15
 MIRROR_WIRING = 20e-15
 OUTPUT_PARASITIC = 50e-15
@@ -46,17 +51,42 @@ FLOATING_UNITS = 2
 REFERENCE_UNITS = 1
 
 # Choose the channel lengths
-# Make the nfet sinks of the bias core, M9 and M13 4 um long. At 2 um the drain conductance of MC3,
+# Make the nfet sinks of the bias core, M9, M13 and M17 long. At 2 um the drain conductance of MC3,
 # whose drain is PB, let a VSS ripple move PB and NB enough to leave 59.7 dB of VSS rejection at ss_hot.
-PMOS_LENGTH = 1.0
-SINK_LENGTH = 4.0
-MIRROR_LENGTH = 2.0
+# Make the bias core's pfets and the tail 2 um long. At 1 um the tail's drain conductance turned a
+# VDD ripple into a common-mode current that the strong-inversion mirror passed on, 61.8 dB at ff_hot.
+# Keep the mirror 3 um long, because its pole and zero at the diode take phase margin as 1/L squared.
+PMOS_LENGTH = 2.0
+SINK_LENGTH = 12.0
+FEED_LENGTH = 12.0
+MIRROR_LENGTH = 3.0
 OUTPUT_LENGTH = 1.0
+
+# Bias the bias core's pfets near the old pair's inversion level, which keeps the GBW product's
+# spread over the corners within the rows
+CORE_GM_ID = 10.0
+
+# Run the matched current sources in strong inversion, where a threshold step moves their
+# current least for their area
+MIRROR_GM_ID = 4.0
+FEED_GM_ID = 4.0
+
+# Take the pair's drain charge as 0.4 of its gate charge, the 40/60 partition of the kit's
+# models (xpart = 0). A gate step then moves the drain current at once by 0.4 Cgg dV/dt against
+# gm, which puts a zero in the right half plane at gm1/(0.4 Cgg), a few times the pair's ft.
+PAIR_DRAIN_SHARE = 0.4
+
+# Give the input pair at least this gate area a side, in um2, for its share of the offset, on the
+# shortest of these lengths that reaches it at the pair's gm/ID. The pair's zero caps the area:
+# 331 um2 at L 6 um held the offset sigma to 1.66 mV but left 51.3 deg of phase margin at ff_hot.
+PAIR_AREA = 120.0
+PAIR_LENGTHS = (4.0, 6.0, 8.0, 12.0)
+FEED_FINGERS = 2
 
 # Choose the inversion levels where nothing else sets them
 OUTPUT_GM_ID = 14.0
 FLOATING_GM_ID = 10.0
-SINK_GM_ID = 8.0
+SINK_GM_ID = 5.0
 
 # Share one resistor unit between Rz and Rb
 RESISTOR_WIDTH = 1.41
@@ -71,6 +101,10 @@ TABLE_LONGEST = 4.0
 
 # Round widths and lengths to this step, in um
 SIZE_STEP = 0.05
+
+# Call the tail current settled within this fraction, which the 0.05 um rounding of the core's unit
+# can toggle by 0.2 % from pass to pass
+SETTLED = 5e-3
 
 
 class SizingError(ValueError):
@@ -212,7 +246,10 @@ class Sizes:
 
     unit_width: float = 0.0
     core_current: float = 0.0
+    pair_width: float = 0.0
+    pair_length: float = 0.0
     sink_width: float = 0.0
+    feed_width: float = 0.0
     mirror_width: float = 0.0
     output_fingers: int = 0
     nmos_output_unit: float = 0.0
@@ -225,6 +262,7 @@ class Sizes:
     bias_units: int = 0
     miller: float = 0.0
     bias_resistance: float = 0.0
+    tail_capacitance: float = TAIL_WIRING
 
 
 @dataclass(frozen=True)
@@ -235,6 +273,11 @@ class Prediction:
     core_current: float
     tail: float
     input_gm: float
+    mirror_gm: float
+    feed_gm: float
+    sink_gm: float
+    first_gain: float
+    tail_capacitance: float
     output_current: float
     output_gm: float
     miller: float
@@ -251,6 +294,7 @@ class Prediction:
     zero: float
     resistor_pole: float
     mirror_pole: float
+    pair_zero: float
     tail_headroom: float
     tail_vdsat: float
     output_vdsat: tuple
@@ -260,7 +304,7 @@ class Prediction:
 def loop_gain(frequency, parts):
     """Return the loop gain in unity feedback at a frequency in hertz, every pole and zero in hertz."""
     s = 1j * frequency
-    gain = parts["gain"] * (1 - s / parts["zero"]) * (1 + s / (2 * parts["mirror"]))
+    gain = parts["gain"] * (1 - s / parts["zero"]) * (1 + s / (2 * parts["mirror"])) * (1 - s / parts["pair"])
     for pole in (parts["first"], parts["second"], parts["fourth"], parts["mirror"]):
         gain /= 1 + s / pole
     return gain
@@ -268,7 +312,8 @@ def loop_gain(frequency, parts):
 
 def loop_phase(frequency, parts):
     """Return the loop gain's phase in degrees, summed pole by pole so that it never wraps."""
-    angle = -math.atan(frequency / parts["zero"]) + math.atan(frequency / (2 * parts["mirror"]))
+    angle = (-math.atan(frequency / parts["zero"]) + math.atan(frequency / (2 * parts["mirror"]))
+             - math.atan(frequency / parts["pair"]))
     for pole in (parts["first"], parts["second"], parts["fourth"], parts["mirror"]):
         angle -= math.atan(frequency / pole)
     return math.degrees(angle)
@@ -302,11 +347,12 @@ def predict(sizes, corner):
     output = fingers * core
 
     # First stage
-    pair = operating_point("pfet", corner, PMOS_LENGTH, 2, PAIR_FINGERS * unit, tail / 2)
+    pair = operating_point("pfet", corner, sizes.pair_length, 2, PAIR_FINGERS * sizes.pair_width, tail / 2)
     mirror = operating_point("nfet", corner, MIRROR_LENGTH, 1, 2 * sizes.mirror_width, tail / 2)
     sink = operating_point("nfet", corner, SINK_LENGTH, 1, FLOATING_UNITS * sizes.sink_width, floating)
-    feed = operating_point("pfet", corner, PMOS_LENGTH, 1, FLOATING_UNITS * unit, floating)
+    feed = operating_point("pfet", corner, FEED_LENGTH, 1, FEED_FINGERS * sizes.feed_width, floating)
     tail_device = operating_point("pfet", corner, PMOS_LENGTH, 0.3, TAIL_UNITS * unit, tail)
+    tail_cap = TAIL_WIRING + TAIL_GATE_SHARE * pair.cgg
 
     # Second stage
     nmos_out = operating_point("nfet", corner, OUTPUT_LENGTH, 2, fingers * sizes.nmos_output_unit, output)
@@ -326,6 +372,7 @@ def predict(sizes, corner):
         "fourth": 1 / (2 * math.pi * nulling * gate),
         "zero": 1 / (2 * math.pi * miller_cap * (1 / output_gm - nulling)),
         "mirror": mirror.gm / (2 * math.pi * (2 * mirror.cgg + MIRROR_WIRING)),
+        "pair": pair.gm / (2 * math.pi * PAIR_DRAIN_SHARE * pair.cgg),
     }
     unity, phase = margin(parts)
 
@@ -333,16 +380,17 @@ def predict(sizes, corner):
     pull_up = table("pfet", corner.process, corner.temp, TABLE_LONGEST, 2).at("vgs_v", min(corner.vdd, 3.3))
     startup = pull_up["id_w_a_per_um"] * STARTUP_WIDTH * TABLE_LONGEST / (STARTUP_LENGTH * STARTUP_PIECES)
 
-    # Supply current: core, tail, floating source, both reference branches, output and start-up
-    supply = (2 + TAIL_UNITS + FLOATING_UNITS + 2 * REFERENCE_UNITS) * core + output + startup
+    # Supply current: core, tail, floating source and its replica, both reference branches, output and start-up
+    supply = (2 + TAIL_UNITS + 2 * FLOATING_UNITS + 2 * REFERENCE_UNITS) * core + output + startup
     return Prediction(
-        corner=corner, core_current=core, tail=tail, input_gm=pair.gm, output_current=output,
+        corner=corner, core_current=core, tail=tail, input_gm=pair.gm, mirror_gm=mirror.gm, feed_gm=feed.gm,
+        sink_gm=sink.gm, first_gain=pair.gm / first_conductance, tail_capacitance=tail_cap, output_current=output,
         output_gm=output_gm, miller=miller_cap, nulling=nulling, bias=bias,
         gbw=pair.gm / (2 * math.pi * miller_cap),
         gbw_bench=abs(loop_gain(100e3, parts)) * 100e3,
-        slew=tail / (miller_cap + TAIL_CAPACITANCE), supply_current=supply, phase_margin=phase,
+        slew=tail / (miller_cap + tail_cap), supply_current=supply, phase_margin=phase,
         unity_frequency=unity, gain_db=20 * math.log10(gain), second_pole=parts["second"],
-        zero=parts["zero"], resistor_pole=parts["fourth"], mirror_pole=parts["mirror"],
+        zero=parts["zero"], resistor_pole=parts["fourth"], mirror_pole=parts["mirror"], pair_zero=parts["pair"],
         tail_headroom=corner.vdd - corner.vdd / 2 - pair.vgs, tail_vdsat=tail_device.vdsat,
         output_vdsat=(nmos_out.vdsat, pmos_out.vdsat), startup_current=startup)
 
@@ -371,11 +419,24 @@ def resistor_factor(corner, length):
     return kit.resistor_value(RESISTOR_WIDTH, length, corner.res, corner.process, corner.temp) / typical
 
 
+def pair_size(typical, current, gm_id):
+    """Return the pair's length and finger width: the shortest table length whose area reaches PAIR_AREA."""
+    for length in PAIR_LENGTHS:
+        width = current / density_at("pfet", typical, length, 2, gm_id)
+        if width * length >= PAIR_AREA:
+            break
+    else:
+        raise SizingError(f"no pair length up to {PAIR_LENGTHS[-1]:g} um reaches {PAIR_AREA:g} um2 at gm/ID "
+                          f"{gm_id:.2f}")
+    return length, round_size(width / PAIR_FINGERS)
+
+
 def size_bias(sizes, corners, limits, typical, log):
     """Size the tail current for the slew rate and the input pair for the GBW product.
 
-    Both depend on how the bias core's current and gm move over the corners, which depend
-    on the pair's inversion level, so the two steps run until the tail current settles.
+    Both depend on how the bias core's current and gm move over the corners, and the slew
+    rate on the pair's gate capacitance at the tail, so the steps run until the tail current
+    settles.
     """
     slew = max(limits["slew_rise"][0], limits["slew_fall"][0]) * 1e6 * SLEW_MARGIN
     gbw_low, gbw_high = limits["gbw"][0] * 1e6, limits["gbw_ceiling"][1] * 1e6
@@ -385,10 +446,11 @@ def size_bias(sizes, corners, limits, typical, log):
     current_ratio = {corner.name: 1.0 for corner in corners}
     gm_ratio = {corner.name: 1.0 for corner in corners}
     tail = 0.0
+    tail_cap = sizes.tail_capacitance
     for attempt in range(1, 21):
 
         # Tail current from the slew rate at the weakest bias current
-        needed = {name: slew * (miller_caps[name] + TAIL_CAPACITANCE) / ratio
+        needed = {name: slew * (miller_caps[name] + tail_cap) / ratio
                   for name, ratio in current_ratio.items()}
         binding = strongest(needed)
         previous, tail = tail, needed[binding]
@@ -403,8 +465,10 @@ def size_bias(sizes, corners, limits, typical, log):
         gbw = math.sqrt(gbw_low * gbw_high / (spread[slowest] * spread[fastest]))
         input_gm = miller.input_transconductance(gbw, typical_cap)
         gm_id = input_gm / (tail / 2)
-        density = density_at("pfet", typical, PMOS_LENGTH, 2, gm_id)
-        unit = round_size(tail / 2 / density / PAIR_FINGERS)
+        pair_length, pair_width = pair_size(typical, tail / 2, gm_id)
+
+        # Bias core's unit at its own inversion level
+        unit = round_size(core / density_at("pfet", typical, PMOS_LENGTH, 1, CORE_GM_ID))
 
         # Bias resistor that gives the core's current at tt, then the core at every corner
         diode = operating_point("pfet", typical, PMOS_LENGTH, 1, unit, core)
@@ -413,19 +477,27 @@ def size_bias(sizes, corners, limits, typical, log):
         length = sizes.resistor_length or 10.0
         currents = {corner.name: core_current(corner, unit, bias * resistor_factor(corner, length))
                     for corner in corners}
-        gms = {corner.name: operating_point("pfet", corner, PMOS_LENGTH, 2, PAIR_FINGERS * unit,
+        gms = {corner.name: operating_point("pfet", corner, pair_length, 2, PAIR_FINGERS * pair_width,
                                             TAIL_UNITS / 2 * currents[corner.name]).gm for corner in corners}
         current_ratio = {name: value / currents[typical.name] for name, value in currents.items()}
         gm_ratio = {name: value / gms[typical.name] for name, value in gms.items()}
+
+        # Tail node: wiring and the gate of the pair's side that a rising step turns off
+        pair = operating_point("pfet", typical, pair_length, 2, PAIR_FINGERS * pair_width, tail / 2)
+        tail_cap = TAIL_WIRING + TAIL_GATE_SHARE * pair.cgg
         log(f"size: bias pass {attempt}: I5 {tail * 1e6:.2f} uA for the slew at {binding}, GBW at tt "
-            f"{gbw / 1e6:.2f} MHz (slowest {slowest}, fastest {fastest}), pair gm/ID {gm_id:.2f}, "
+            f"{gbw / 1e6:.2f} MHz (slowest {slowest}, fastest {fastest}), pair gm/ID {gm_id:.2f} on "
+            f"{PAIR_FINGERS} x {pair_width:.2f} x {pair_length:g} um, tail {tail_cap * 1e15:.0f} fF, "
             f"unit {unit:.2f} um, Rb {bias / 1e3:.1f} kohm")
-        if abs(tail - previous) < 1e-3 * tail:
+        if abs(tail - previous) < SETTLED * tail:
             break
     else:
         raise SizingError("the tail current did not settle in 20 passes")
 
     sizes.unit_width = unit
+    sizes.pair_width = pair_width
+    sizes.pair_length = pair_length
+    sizes.tail_capacitance = tail_cap
     sizes.core_current = currents[typical.name]
     sizes.bias_resistance = bias
 
@@ -434,16 +506,16 @@ def size_output(sizes, corners, typical, log):
     """Size the output stage for the phase margin target at the worst corner."""
     core = sizes.core_current
 
-    # Sinks, floating source and load mirror from their inversion levels
+    # Sinks, feeds, floating source and load mirror from their inversion levels
     sizes.sink_width = round_size(core / density_at("nfet", typical, SINK_LENGTH, 1, SINK_GM_ID))
+    floating = FLOATING_UNITS * core
+    sizes.feed_width = round_size(floating / density_at("pfet", typical, FEED_LENGTH, 1, FEED_GM_ID) / FEED_FINGERS)
     sizes.floating_nmos_width = round_size(core / density_at("nfet", typical, OUTPUT_LENGTH, 2, FLOATING_GM_ID))
     sizes.floating_pmos_width = round_size(core / density_at("pfet", typical, OUTPUT_LENGTH, 2, FLOATING_GM_ID))
     nmos_density = density_at("nfet", typical, OUTPUT_LENGTH, 2, OUTPUT_GM_ID)
     pmos_density = density_at("pfet", typical, OUTPUT_LENGTH, 2, OUTPUT_GM_ID)
 
-    # Match the load mirror's VGS to M6's, so that M3 and M4 see the same VDS
-    gate = table("nfet", typical.process, typical.temp, OUTPUT_LENGTH, 2).at("id_w_a_per_um", nmos_density)
-    mirror_density = density_at_vgs("nfet", typical, MIRROR_LENGTH, 1, gate["vgs_v"])
+    mirror_density = density_at("nfet", typical, MIRROR_LENGTH, 1, MIRROR_GM_ID)
     sizes.mirror_width = round_size(TAIL_UNITS / 2 * core / mirror_density / 2)
 
     # Raise the output current until p2 clears the GBW product at every corner, then the margin
@@ -533,8 +605,8 @@ def devices(sizes, typical_prediction):
     unit = sizes.unit_width
     startup = typical_prediction.startup_current
     rows = [
-        ("M1", "input pair, one side", "pfet", unit, PMOS_LENGTH, PAIR_FINGERS, tail / 2),
-        ("M2", "input pair, other side", "pfet", unit, PMOS_LENGTH, PAIR_FINGERS, tail / 2),
+        ("M1", "input pair, one side", "pfet", sizes.pair_width, sizes.pair_length, PAIR_FINGERS, tail / 2),
+        ("M2", "input pair, other side", "pfet", sizes.pair_width, sizes.pair_length, PAIR_FINGERS, tail / 2),
         ("M3", "load mirror input", "nfet", sizes.mirror_width, MIRROR_LENGTH, 2, tail / 2),
         ("M4", "load mirror output", "nfet", sizes.mirror_width, MIRROR_LENGTH, 2, tail / 2),
         ("M5", "tail current source", "pfet", unit, PMOS_LENGTH, TAIL_UNITS, tail),
@@ -544,8 +616,13 @@ def devices(sizes, typical_prediction):
          FLOATING_UNITS * core / 2),
         ("MB2", "floating source, pfet", "pfet", sizes.floating_pmos_width, OUTPUT_LENGTH, 1,
          FLOATING_UNITS * core / 2),
-        ("M8", "floating source feed", "pfet", unit, PMOS_LENGTH, FLOATING_UNITS, FLOATING_UNITS * core),
+        ("M8", "floating source feed", "pfet", sizes.feed_width, FEED_LENGTH, FEED_FINGERS, FLOATING_UNITS * core),
         ("M9", "floating source sink", "nfet", sizes.sink_width, SINK_LENGTH, FLOATING_UNITS,
+         FLOATING_UNITS * core),
+        ("M16", "feed replica, diode", "pfet", sizes.feed_width, FEED_LENGTH, FEED_FINGERS, FLOATING_UNITS * core),
+        ("M17", "feed replica sink", "nfet", sizes.sink_width, SINK_LENGTH, FLOATING_UNITS,
+         FLOATING_UNITS * core),
+        ("M18", "feed replica cascode", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, FLOATING_UNITS,
          FLOATING_UNITS * core),
         ("M10", "nfet reference feed", "pfet", unit, PMOS_LENGTH, REFERENCE_UNITS, REFERENCE_UNITS * core),
         ("M11", "nfet reference of MB1", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, 1,
@@ -565,6 +642,54 @@ def devices(sizes, typical_prediction):
         ("MS3", "start-up injector", "nfet", 1.0, 1.0, 1, 0.0),
     ]
     return [Device(*row) for row in rows]
+
+
+def offset_groups(found, typical_prediction):
+    """Return the device groups of the offset budget at tt, each with its offset per volt on a gate.
+
+    A threshold step on a current source moves its current by gm times the step, which the pair
+    must match, so a source's gain is its gm over gm1. The feed's replica M16 and M17 share the
+    sink's gate NB, so the bias core's own mismatch moves feed and sink alike and is left out. A
+    step in a class-AB reference moves the output stage's gate by itself, which the first stage
+    corrects with its own gain.
+    """
+    by_name = {device.name: device for device in found}
+
+    # Gate areas of each group
+    def areas(*names):
+        missing = [name for name in names if name not in by_name]
+        if missing:
+            raise SizingError(f"the offset budget needs devices {', '.join(missing)}")
+        return tuple(round(by_name[name].w * by_name[name].l * by_name[name].fingers, 4) for name in names)
+
+    pair_gm = typical_prediction.input_gm
+    reference = 1 / typical_prediction.first_gain
+    return [
+        Group("input pair, M1 and M2", "pfet", areas("M1", "M2"), 1.0),
+        Group("load mirror, M3 and M4", "nfet", areas("M3", "M4"), typical_prediction.mirror_gm / pair_gm),
+        Group("floating source feed, M8 and its replica M16", "pfet", areas("M8", "M16"),
+              typical_prediction.feed_gm / pair_gm),
+        Group("floating source sink, M9 and its replica M17", "nfet", areas("M9", "M17"),
+              typical_prediction.sink_gm / pair_gm),
+        Group("class-AB references, M11 and M12", "nfet", areas("M11", "M12"), reference),
+        Group("class-AB references, M14 and M15", "pfet", areas("M14", "M15"), reference),
+    ]
+
+
+def offset_report(found, typical_prediction, folder=None):
+    """Return the offset budget's lines and its total sigma in V."""
+    coefficients = {type: coefficient(type, folder) for type in ("nfet", "pfet")}
+    shares, total = budget(offset_groups(found, typical_prediction), coefficients)
+    lines = ["", f"Offset budget at tt (threshold mismatch {coefficients['nfet'] * 1e3:.1f} mV um for the nfet, "
+             f"{coefficients['pfet'] * 1e3:.1f} for the pfet, over the root of W L)", "",
+             f"{'Group':<48}{'Type':<6}{'Area um2':>10}{'mV per mV':>11}{'Share mV':>10}"]
+    for share in shares:
+        group = share.group
+        lines.append(f"{group.name:<48}{group.type:<6}{group.areas[0]:>10.1f}{group.gain:>11.3f}"
+                     f"{share.sigma * 1e3:>10.3f}")
+    lines.append(f"{'Total in quadrature':<75}{total * 1e3:>10.3f}")
+    lines.append(f"Largest share: {shares[0].group.name}")
+    return lines, total
 
 
 def check_primitives(sizes, found):
@@ -730,6 +855,8 @@ def run_sizing(limits_path, crossings_path, out, log=print):
     found = devices(sizes, typical)
     check_primitives(sizes, found)
     for line in report(sizes, found, predictions, limits):
+        log(line)
+    for line in offset_report(found, typical)[0]:
         log(line)
 
     # Refuse to write sizes whose predictions miss a row

@@ -150,7 +150,7 @@ The benches in `benches/` are ngspice decks that signoff runs on the extracted c
 
 | Command | What it does |
 |---|---|
-| `make gmid` | sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in ngspice and writes the 270 tables of `data/gmid/`, which are committed |
+| `make gmid` | sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 in ngspice and writes the 540 tables of `data/gmid/`, which are committed |
 | `.venv/bin/gusla plot-gmid` | draws the tables of each device against L and against the corners into `build/gmid/plots/` |
 | `.venv/bin/gusla size` | sizes the op-amp and writes `gusla/blocks/opamp_sizes.toml` |
 
