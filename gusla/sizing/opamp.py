@@ -26,6 +26,10 @@ MILLER_UNITS = 4
 # Hold the slew rate 15 % above the limit at the weakest corner
 SLEW_MARGIN = 1.15
 
+# Place the GBW product this far below the geometric centre of its two rows, which buys phase margin
+# where the pole and zero of the load mirror and the pair's zero bind, at ss_hot_low_rc
+GBW_PLACEMENT = 0.94
+
 # Place p2 for 55 deg even if Rz cancelled nothing, and predict 65 deg or more with Rz
 UNCANCELLED_MARGIN = 55.0
 PHASE_MARGIN_TARGET = 65.0
@@ -68,7 +72,7 @@ CORE_GM_ID = 10.0
 
 # Run the matched current sources in strong inversion, where a threshold step moves their
 # current least for their area
-MIRROR_GM_ID = 4.0
+MIRROR_GM_ID = 3.5
 FEED_GM_ID = 4.0
 
 # Take the pair's drain charge as 0.4 of its gate charge, the 40/60 partition of the kit's
@@ -79,7 +83,7 @@ PAIR_DRAIN_SHARE = 0.4
 # Give the input pair at least this gate area a side, in um2, for its share of the offset, on the
 # shortest of these lengths that reaches it at the pair's gm/ID. The pair's zero caps the area:
 # 331 um2 at L 6 um held the offset sigma to 1.66 mV but left 51.3 deg of phase margin at ff_hot.
-PAIR_AREA = 120.0
+PAIR_AREA = 100.0
 PAIR_LENGTHS = (4.0, 6.0, 8.0, 12.0)
 FEED_FINGERS = 2
 
@@ -462,7 +466,7 @@ def size_bias(sizes, corners, limits, typical, log):
         if spread[fastest] / spread[slowest] >= gbw_high / gbw_low:
             raise SizingError(f"the GBW product spreads {spread[fastest] / spread[slowest]:.2f} to 1 "
                               f"from {slowest} to {fastest}, more than the rows allow")
-        gbw = math.sqrt(gbw_low * gbw_high / (spread[slowest] * spread[fastest]))
+        gbw = GBW_PLACEMENT * math.sqrt(gbw_low * gbw_high / (spread[slowest] * spread[fastest]))
         input_gm = miller.input_transconductance(gbw, typical_cap)
         gm_id = input_gm / (tail / 2)
         pair_length, pair_width = pair_size(typical, tail / 2, gm_id)
