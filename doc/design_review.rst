@@ -165,12 +165,14 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The pair gets about 110 um2 of gate area. The area is set after I5,
        because it loads the tail node and lowers the mirror pole.
      - Offset bench with 40 samples in CI. ``make mc`` with 300 samples.
-     - Not fixed, and the stretch row is missed. The sweep holds the pair cell
-       ``pfet_pair_w7_l4_f4_d1``, 112 um2 of gate a side, but ``gusla size``
-       gave the op-amp ``pfet_pair_w1p85_l1_f4_d1``, 7.4 um2 a side. The
-       offset bench measured a sigma of 8.85 mV on 40 samples in CI, and
-       ``make mc`` 9.62 mV on 300 samples, worst sample 31.1 mV (commit
-       57adf31). Listed as ``gusla:stretch:offset_sigma``.
+     - Improved, and the stretch row is still missed. The pair now has 140 um2
+       of gate a side, a replica branch takes the bias core's mismatch out of
+       the floating source's feed, and the feed, sink and mirror run in strong
+       inversion. The offset bench measured 2.67 mV on 40 samples in CI, and
+       ``make mc`` 2.76 mV on 300 samples (commit 8746a62), down from 8.85 and
+       9.62 mV at commit 57adf31. The pair's zero and the mirror's pole stop a
+       larger pair and a longer mirror, as the op-amp's guide shows. Listed as
+       ``gusla:stretch:offset_sigma``.
    * - 9
      - The thermal noise floor at a gm1 of 47 uS is about 37 nV per root
        hertz. The 15 nV stretch row needs gm1 near 265 uS and more than 55 uA

@@ -166,11 +166,12 @@ the op-amp's VSS rejection at 1 kHz was 59.7 dB at ss_hot.
      -
    * - I5 = 8 Ib
      - slew rate 15 % above its limit at the weakest bias current, with 60 fF
-       on the tail node
+       of wiring and a fifth of the pair's gate capacitance on the tail node
      - ff_cold_high_rc
    * - gm1 and the pair's width
-     - GBW product centred between its floor and ceiling, on a geometric
-       scale, over the spread of gm1 and Cc
+     - GBW product 6 % below the centre of its floor and ceiling, on a
+       geometric scale, over the spread of gm1 and Cc. The pair takes the
+       shortest table length whose gate area reaches 100 um2 a side
      - ss_hot and ff_cold
    * - Rb and the core's width
      - the core's VSG difference at tt, then the core solved from the tables at
@@ -307,14 +308,20 @@ How far to trust them
   the translinear loops.
 - The model has no pole at the gate of M7, which the floating current source
   drives. The benches of the op-amp show its effect.
+- The loop holds the pair's zero in the right half plane at gm1/(0.4 Cgg),
+  from the 40/60 charge partition of the kit's models. At commit 8746a62 it
+  predicted 73.9 deg of phase margin at tt against 72.2 deg measured.
+- ``gusla size`` prints the offset budget at tt by device group, from the
+  kit's ``sw_mm_vth0`` and each group's gm over gm1. At commit 8746a62 it gave
+  2.59 mV against 2.76 mV from 300 mismatch samples.
 - The parasitics are estimates: 60 fF on the tail node, 40 fF of wiring at
   the gates of M6 and M7, 20 fF at the mirror and 50 fF at the output.
 - The start-up's pull-up is five pieces of 0.42 by 20 um in series, because
   the kit's models end at L 20.2 um. Its current is scaled from the L 4 um
   table by 4/L for L 100 um, since no table holds that length.
-- The worst predicted phase margin is 72.5 deg. The target of 65 deg does not
-  bind, because p2's placement for 55 deg without cancellation binds first,
-  and with Rz the margin changes little with the output current.
+- The worst predicted phase margin is 65 deg at ss_hot_low_rc, where the
+  target binds. The load mirror's pole and zero and the pair's zero cap it
+  near 66 deg whatever the output current.
 
 Tests
 -----

@@ -175,6 +175,8 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 | `.venv/bin/gusla report` | prints the worst value of each row over the corners of the last sign-off run, with the worst phase margin and the least swing |
 | `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows at the crossings of the specification's ranges, outside CI |
 | `make mc` | runs the offset bench on 300 mismatch samples outside CI and writes `doc/offset_mc.md` |
+| `make offset-budget` | puts 1 mV on each device's gate in turn, runs the offset bench at tt and prints each device's share of the offset sigma |
+| `make supply-paths` | moves one group of instances at a time onto a rippled supply and prints each group's part of the supply rejection at 1 kHz |
 
 The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from `{vdd}`, loads the output with 5 pF and holds the input common mode at half the supply.
 
