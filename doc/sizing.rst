@@ -148,19 +148,23 @@ the constant-gm bias. It reads the specification's limits and corners from
 corners.
 
 Every current is a whole number of units of the bias core's current Ib. The
-PMOS current sources, the input pair and the core's PMOS devices share one
-finger of L 1 um, so that the pair runs at the core's current density and gm1
+tail M5, the reference feed M10 and the core's pfets share one finger of L
+2 um at gm/ID 10 at tt, near the pair's own inversion level, so that gm1 still
 follows 1/Rb. The nfet sinks of the bias core (MC3, MC4), of the floating
-source (M9) and of the pfet reference (M13) share L 4 um. At L 2 um the drain
-conductance of MC3, whose drain is PB, let a VSS ripple move PB and NB, and
-the op-amp's VSS rejection at 1 kHz was 59.7 dB at ss_hot.
+source (M9 and its replica M17) and of the pfet reference (M13) share L 12 um
+at gm/ID 5. At L 2 um the drain conductance of MC3, whose drain is PB, let a
+VSS ripple move PB and NB, and the op-amp's VSS rejection at 1 kHz was
+59.7 dB at ss_hot. The feed M8 and its replica diode M16 are pfets of L 12 um
+at gm/ID 4, and the load mirror runs at gm/ID 3.5 with L 3 um. Strong
+inversion gives a current source the least offset for its area, and the
+op-amp's guide gives the budget.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - What sets it
-     - Binding corner at commit 20f750e
+     - Binding corner at commit 8746a62
    * - Cc
      - 0.2 CL in four square MIM units, which the class-AB stage's Gm2 allows
      -
@@ -178,19 +182,21 @@ the op-amp's VSS rejection at 1 kHz was 59.7 dB at ss_hot.
        every corner
      -
    * - M3 and M4
-     - VGS equal to M6's at tt, so that M3 and M4 see the same VDS
+     - gm/ID 3.5 at L 3 um, whose pole and zero at the diode still leave the
+       phase margin
      -
    * - output current = N Ib
      - p2 at the lesson's need for 55 deg with no cancellation, and 65 deg or
        more with Rz, at every corner
-     - ff_hot
+     - ss_hot_low_rc
    * - Rz = (1 + CL/Cc)/Gm2
      - six res_high_po units; Rb in whole units of the same array
      -
 
 The phase margin comes from a small-signal loop model at each corner: the
 dominant pole, p2 and the Rz zero of the Miller stage with the gate capacitance
-of M6 and M7, the Rz pole with that capacitance, and the mirror's pole and zero.
+of M6 and M7, the Rz pole with that capacitance, the mirror's pole and zero,
+and the pair's zero in the right half plane.
 
 ``gusla size`` refuses to write the sizes file when a predicted figure misses a
 limit of the specification, and names each miss. It also builds each sized
@@ -297,13 +303,12 @@ leave the tail device 0.25 V at ss_cold_3v0, against its VDS(sat) of 0.13 V.
 How far to trust them
 ---------------------
 
-- The bias core solved from the tables lies 7.1 % below an ngspice operating
+- The bias core solved from the tables lies 0.3 % above an ngspice operating
   point of the sized core at ff_cold_high_rc, in the run of
-  ``tests/test_sizing.py`` at commit 20f750e, which CI repeats. A probe of the
-  same deck gave 6 % at tt and 9 % at ff_hot. The core's fingers of 1.85 um and 1 um are not
-  the tables' 2 um, and each device takes the table of the nearest VDS. Every
-  current scales with the core's, so slew and supply current are likely a
-  few percent higher than predicted.
+  ``tests/test_sizing.py`` at commit 8746a62, which CI repeats. At commit
+  20f750e, with fingers of 1.85 by 1 um, it lay 7.1 % below. The core's
+  fingers of 4.3 by 2 um are still not the tables' 2 um, and each device takes
+  the table of the nearest VDS.
 - The mirror ratios are taken as exact, and the output current as N Ib from
   the translinear loops.
 - The model has no pole at the gate of M7, which the floating current source
@@ -319,7 +324,7 @@ How far to trust them
 - The start-up's pull-up is five pieces of 0.42 by 20 um in series, because
   the kit's models end at L 20.2 um. Its current is scaled from the L 4 um
   table by 4/L for L 100 um, since no table holds that length.
-- The worst predicted phase margin is 65 deg at ss_hot_low_rc, where the
+- The worst predicted phase margin is 66.8 deg at ss_hot_low_rc, where the
   target binds. The load mirror's pole and zero and the pair's zero cap it
   near 66 deg whatever the output current.
 

@@ -21,7 +21,8 @@ from gusla.primitives.diffpair import DiffPair
 from gusla.primitives.mirror import Mirror
 from gusla.primitives.mos import Mos
 from gusla.primitives.resistor import ResistorArray
-from gusla.sizing.kit import KitError, kit_folder, read_parameter
+from gusla.sizing.kit import KitError
+from gusla.sizing.offset import coefficient
 
 # Name the project's files and the benches of the scratch configurations
 DEFAULT_OPAMP_CONFIG = "signoff/opamp.toml"
@@ -41,12 +42,6 @@ RIPPLE_HZ = 1e3
 
 # Refuse group contributions whose complex sum misses the full ripple's response by more than this
 SUPERPOSITION_DB = 0.1
-
-# Read the threshold mismatch coefficients from the kit's global parameters.
-# The kit gives A in V um and divides it by sqrt(l w mult) of each finger, so a device of n
-# equal fingers has a threshold sigma of A / sqrt(w l n).
-MISMATCH_FILE = "models_global.spice"
-MISMATCH_PARAMETER = "sw_mm_vth0_{device}"
 
 # Read the drain and the gate among a kit transistor line's nets D G S B
 DRAIN, GATE = 0, 1
@@ -359,9 +354,12 @@ def gate_step_netlist(text, block, device, step_mv):
 
 
 def threshold_coefficient(kind, folder=None):
-    """Return the kit's threshold mismatch coefficient A of a transistor type in mV um."""
-    models = kit_folder(folder) / MISMATCH_FILE
-    return 1e3 * read_parameter(models, MISMATCH_PARAMETER.format(device=tech.MOS_DEVICES[kind]))
+    """Return the kit's threshold mismatch coefficient A of a transistor type in mV um.
+
+    The kit divides A by sqrt(l w mult) of each finger, so a device of n equal fingers has a
+    threshold sigma of A / sqrt(w l n).
+    """
+    return 1e3 * coefficient(kind, folder)
 
 
 def budget(shares):
