@@ -204,6 +204,16 @@ def supply_paths(arguments):
     return run_supply_paths(arguments.sizes, arguments.netlist, arguments.out, jobs, corners)
 
 
+def study_arguments(parser):
+    """Add the sizes, netlist, run folder and job count that both sensitivity studies take."""
+    parser.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
+    parser.add_argument("--netlist", default="build/spice/opamp.spice",
+                        help="op-amp netlist written from the sizes (default build/spice/opamp.spice)")
+    parser.add_argument("--out", default="build/sensitivity", help="folder of the runs (default build/sensitivity)")
+    parser.add_argument("-j", "--jobs", type=int, help="runs at a time, one ngspice thread each "
+                        "(default the cores this process may use)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gusla", description="Gusla layout primitives for SKY130 thick-oxide design")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -242,21 +252,11 @@ def main(argv=None):
     reporter.add_argument("--run", help="the commit and command of the samples run, named in the summary")
     reporter.set_defaults(handler=report)
     budgeter = commands.add_parser("offset-budget", help="measure each transistor's offset sensitivity and share at tt")
-    budgeter.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
-    budgeter.add_argument("--netlist", default="build/spice/opamp.spice",
-                          help="op-amp netlist written from the sizes (default build/spice/opamp.spice)")
-    budgeter.add_argument("--out", default="build/sensitivity", help="folder of the runs (default build/sensitivity)")
-    budgeter.add_argument("-j", "--jobs", type=int, help="runs at a time, one ngspice thread each "
-                          "(default the cores this process may use)")
+    study_arguments(budgeter)
     budgeter.add_argument("--devices", help="devices to run, with commas between them (default all)")
     budgeter.set_defaults(handler=offset_budget)
     splitter = commands.add_parser("supply-paths", help="split the rejection of a VDD and a VSS ripple by path")
-    splitter.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
-    splitter.add_argument("--netlist", default="build/spice/opamp.spice",
-                          help="op-amp netlist written from the sizes (default build/spice/opamp.spice)")
-    splitter.add_argument("--out", default="build/sensitivity", help="folder of the runs (default build/sensitivity)")
-    splitter.add_argument("-j", "--jobs", type=int, help="runs at a time, one ngspice thread each "
-                          "(default the cores this process may use)")
+    study_arguments(splitter)
     splitter.add_argument("--corner", help="corners, with commas between them (default the seven of the limits)")
     splitter.set_defaults(handler=supply_paths)
     arguments = parser.parse_args(argv)

@@ -244,6 +244,14 @@ def kit_path():
     return f"{pdk}/sky130A/libs.tech/combined/continuous"
 
 
+def sensed_current(folder, deck, name):
+    """Run a deck that prints i(vsense) and return that current, failing on any ngspice error."""
+    log, clean = run_ngspice(folder, deck, name)
+    found = re.search(r"^i\(vsense\) = (\S+)", log, re.M)
+    assert clean and found, f"ngspice failed, see {folder / (name + '.log')}"
+    return float(found.group(1))
+
+
 def core_deck(sizes_file, corner, kit):
     """Write the bias core of the sizes file as an ngspice deck at a corner of the limits."""
     sizes = tomllib.loads(sizes_file.read_text())
@@ -282,12 +290,9 @@ def test_bias_core_against_ngspice(tmp_path, sized):
     binding = opamp.binding_corners(predictions)["slew"]
     prediction = next(found for found in predictions if found.corner.name == binding)
     print(f"running the bias core at {binding} in ngspice")
-    log, clean = run_ngspice(tmp_path, core_deck(out, prediction.corner, kit), "core")
-    found = re.search(r"^i\(vsense\) = (\S+)", log, re.M)
-    assert clean and found, f"ngspice failed, see {tmp_path / 'core.log'}"
+    simulated = sensed_current(tmp_path, core_deck(out, prediction.corner, kit), "core")
 
     # Hold the table's solution within 15 %, which the finger widths and the nearest-VDS tables explain
-    simulated = float(found.group(1))
     print(f"core current {simulated * 1e6:.3f} uA in ngspice, {prediction.core_current * 1e6:.3f} uA predicted, "
           f"{100 * (prediction.core_current / simulated - 1):+.1f} %")
     assert prediction.core_current == pytest.approx(simulated, rel=0.15)
@@ -312,12 +317,9 @@ def test_start_up_pull_up_against_ngspice(tmp_path, sized, corner):
 
     # Hold SU at VSS, as the running core does through MS2
     print(f"running the start-up pull-up at {corner} in ngspice")
-    log, clean = run_ngspice(tmp_path, pull_up_deck(out, prediction.corner, kit_path()), "pull_up")
-    found = re.search(r"^i\(vsense\) = (\S+)", log, re.M)
-    assert clean and found, f"ngspice failed, see {tmp_path / 'pull_up.log'}"
+    simulated = sensed_current(tmp_path, pull_up_deck(out, prediction.corner, kit_path()), "pull_up")
 
     # Hold the 1/L scaling of the L 4 um table within 30 %
-    simulated = float(found.group(1))
     print(f"pull-up current {simulated * 1e9:.1f} nA in ngspice, {prediction.startup_current * 1e9:.1f} nA "
           f"predicted, {100 * (prediction.startup_current / simulated - 1):+.1f} %")
     assert prediction.startup_current == pytest.approx(simulated, rel=0.30)
