@@ -481,6 +481,19 @@ def run_all(jobs, tasks):
                 yield futures[future], error
 
 
+def collect(jobs, tasks, label=str, summary=lambda result: "done"):
+    """Run the tasks, print a line as each ends, and return the results and the failures' messages."""
+    results, failures = {}, []
+    for count, (key, result) in enumerate(run_all(jobs, tasks), start=1):
+        if isinstance(result, SensitivityError):
+            failures.append(str(result))
+            print(f"[{count}/{len(tasks)}] {label(key)}: FAILED: {result}", flush=True)
+        else:
+            results[key] = result
+            print(f"[{count}/{len(tasks)}] {label(key)}: {summary(result)}", flush=True)
+    return results, failures
+
+
 def sensitivities(block, text, out, jobs, names=None, step_mv=STEP_MV, root=None):
     """Return the unmodified offset in mV and each device's offset change per mV on its gates.
 
@@ -508,15 +521,7 @@ def sensitivities(block, text, out, jobs, names=None, step_mv=STEP_MV, root=None
         tasks.append((name, partial(measure_offset, name, netlist, folder, root)))
 
     # Run them side by side, one ngspice thread each
-    offsets = {}
-    failures = []
-    for count, (name, result) in enumerate(run_all(jobs, tasks), start=1):
-        if isinstance(result, SensitivityError):
-            failures.append(str(result))
-            print(f"[{count}/{len(tasks)}] {name}: FAILED: {result}", flush=True)
-        else:
-            offsets[name] = result
-            print(f"[{count}/{len(tasks)}] {name}: offset {result:+.6f} mV", flush=True)
+    offsets, failures = collect(jobs, tasks, summary=lambda result: f"offset {result:+.6f} mV")
     if failures:
         raise SensitivityError(f"{len(failures)} of {len(tasks)} runs failed: " + "; ".join(failures))
     unmodified = offsets.pop("unmodified")
@@ -873,17 +878,7 @@ def run_supply_paths(sizes, netlist, out, jobs, corners=None, project_config=DEF
         print(f"  {group}: {' '.join(instance_label(path) for path, _ in members)}")
 
     # Run every case at every corner
-    results = {}
-    failures = []
-    for count, (key, result) in enumerate(run_all(jobs, tasks), start=1):
-        supply, group = key
-        label = f"{supply} {group or 'full ripple'}"
-        if isinstance(result, SensitivityError):
-            failures.append(str(result))
-            print(f"[{count}/{len(tasks)}] {label}: FAILED: {result}", flush=True)
-        else:
-            results[key] = result
-            print(f"[{count}/{len(tasks)}] {label}: done", flush=True)
+    results, failures = collect(jobs, tasks, label=lambda key: f"{key[0]} {key[1] or 'full ripple'}")
     if failures:
         print(f"gusla supply-paths: FAILED: {len(failures)} of {len(tasks)} runs", file=sys.stderr)
         return 1
