@@ -47,15 +47,20 @@ def run_offset(folder, model, body=None):
     return log, clean, figures
 
 
+def measured_offset(folder, model, body=None):
+    """Run the bench on a model that must print vos_mv, and return it."""
+    log, clean, figures = run_offset(folder, model, body)
+    assert clean, f"ngspice failed, see {folder / 'run.log'}"
+    return figure(figures, "vos_mv", folder)
+
+
 # Check both signs with unequal magnitudes
 @pytest.mark.parametrize("name", ["opamp_offset_positive", "opamp_offset_negative"])
 def test_offset_keeps_sign_and_magnitude(tmp_path, name):
     model = MODELS / f"{name}.spice"
     values = model_values(model)
     hand = hand_offset_mv(values)
-    log, clean, figures = run_offset(tmp_path, model)
-    assert clean, f"ngspice failed, see {tmp_path / 'run.log'}"
-    found = figure(figures, "vos_mv", tmp_path)
+    found = measured_offset(tmp_path, model)
     print(f"  vos_mv = {found:.10g}, by hand {hand:.10g} (built-in {1e3 * values['offset']:g} mV)")
     assert found == pytest.approx(hand, abs=TOLERANCE_MV)
 
@@ -78,9 +83,7 @@ def test_resistive_load_on_out_moves_offset(tmp_path):
     parallel = values["ro"] * load / (values["ro"] + load)
     gain = two_stage_gain(values, load)
     hand = 1e3 * (gain * values["offset"] + middle * (parallel / values["ro"] - 1)) / (1 + gain)
-    log, clean, figures = run_offset(tmp_path, model, body)
-    assert clean, f"ngspice failed, see {tmp_path / 'run.log'}"
-    found = figure(figures, "vos_mv", tmp_path)
+    found = measured_offset(tmp_path, model, body)
     print(f"  vos_mv with 1 kOhm on OUT = {found:.10g}, by hand {hand:.10g}, unloaded {hand_offset_mv(values):.10g}")
     assert found == pytest.approx(hand, abs=TOLERANCE_MV)
     assert abs(found - hand_offset_mv(values)) > 1
@@ -93,9 +96,7 @@ def test_gain_just_inside_limit_prints_offset(tmp_path):
     hand = hand_offset_mv(values)
     print(f"  gain {gain:g}, follows INP by {gain / (1 + gain):.5f} by hand")
     assert LIMIT < gain / (1 + gain) < LIMIT + 0.001
-    log, clean, figures = run_offset(tmp_path, model)
-    assert clean, f"ngspice failed, see {tmp_path / 'run.log'}"
-    found = figure(figures, "vos_mv", tmp_path)
+    found = measured_offset(tmp_path, model)
     print(f"  vos_mv = {found:.10g}, by hand {hand:.10g}")
     assert found == pytest.approx(hand, abs=TOLERANCE_MV)
 
@@ -106,9 +107,7 @@ def test_follower_just_inside_upper_limit_prints_offset(tmp_path):
     hand = 1e3 * values["offset"]
     print(f"  follows INP by {values['follow']:g}")
     assert 2 - LIMIT - 0.001 < values["follow"] < 2 - LIMIT
-    log, clean, figures = run_offset(tmp_path, model)
-    assert clean, f"ngspice failed, see {tmp_path / 'run.log'}"
-    found = figure(figures, "vos_mv", tmp_path)
+    found = measured_offset(tmp_path, model)
     print(f"  vos_mv = {found:.10g}, by hand {hand:.10g}")
     assert found == pytest.approx(hand, abs=TOLERANCE_MV)
 
