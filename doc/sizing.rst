@@ -323,7 +323,9 @@ How far to trust them
   the gates of M6 and M7, 20 fF at the mirror and 50 fF at the output.
 - The start-up's pull-up is five pieces of 0.42 by 20 um in series, because
   the kit's models end at L 20.2 um. Its current is scaled from the L 4 um
-  table by 4/L for L 100 um, since no table holds that length.
+  table by 4/L for L 100 um. Against the pull-up deck of
+  ``tests/test_sizing.py`` at tt, this lies 7 % low, and the L 20 um table
+  scaled by 1/5 would lie 11 % low.
 - The worst predicted phase margin is 66.8 deg at ss_hot_low_rc, where the
   target binds. The load mirror's pole and zero and the pair's zero cap it
   near 66 deg whatever the output current.
