@@ -66,7 +66,7 @@ FEED_LENGTH = 12.0
 MIRROR_LENGTH = 3.0
 OUTPUT_LENGTH = 1.0
 
-# Bias the bias core's pfets near the old pair's inversion level, which keeps the GBW product's
+# Bias the bias core's pfets at gm/ID 10, near the input pair's own, which keeps the GBW product's
 # spread over the corners within the rows
 CORE_GM_ID = 10.0
 
