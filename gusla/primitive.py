@@ -178,6 +178,40 @@ def box_in_units(box, scale):
                    round(box.right * scale), round(box.top * scale))
 
 
+def write_drawing(layout, cell, drawing):
+    """Write a drawing's merged shapes, pins and labels into a klayout.db cell."""
+    scale = 1 / layout.dbu
+    for (layer, datatype), boxes in sorted(drawing.shapes.items()):
+        index = layout.layer(layer, datatype)
+        region = kdb.Region()
+        for box in boxes:
+            region.insert(box_in_units(box, scale))
+        region.merge()
+        cell.shapes(index).insert(region)
+    for port, layer, box in drawing.pins:
+        pin_layer, text_layer = label_layers(layer)
+        shape = box_in_units(box, scale)
+        cell.shapes(layout.layer(*pin_layer)).insert(shape)
+        centre = shape.center()
+        cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))
+    for name, layer, box in drawing.labels:
+        _, text_layer = label_layers(layer)
+        centre = box_in_units(box, scale).center()
+        cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(name, kdb.Trans(centre.x, centre.y)))
+
+
+def gds_bytes(layout):
+    """Return the GDS bytes of a klayout.db layout, without time stamps."""
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "gusla"
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "layout.gds"
+        layout.write(str(path), options)
+        return path.read_bytes()
+
+
 LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2", tech.MET3: "met3", tech.MET4: "met4"}
 
 
@@ -214,25 +248,7 @@ class Primitive:
     def draw(self, layout):
         """Draw the cell into a klayout.db layout and return it."""
         cell = layout.create_cell(self.name)
-        drawing = self.drawing()
-        scale = 1 / layout.dbu
-        for (layer, datatype), boxes in sorted(drawing.shapes.items()):
-            index = layout.layer(layer, datatype)
-            region = kdb.Region()
-            for box in boxes:
-                region.insert(box_in_units(box, scale))
-            region.merge()
-            cell.shapes(index).insert(region)
-        for port, layer, box in drawing.pins:
-            pin_layer, text_layer = label_layers(layer)
-            shape = box_in_units(box, scale)
-            cell.shapes(layout.layer(*pin_layer)).insert(shape)
-            centre = shape.center()
-            cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))
-        for name, layer, box in drawing.labels:
-            _, text_layer = label_layers(layer)
-            centre = box_in_units(box, scale).center()
-            cell.shapes(layout.layer(*text_layer)).insert(kdb.Text(name, kdb.Trans(centre.x, centre.y)))
+        write_drawing(layout, cell, self.drawing())
         return cell
 
     def gds(self):
@@ -240,14 +256,7 @@ class Primitive:
         layout = kdb.Layout()
         layout.dbu = tech.DBU
         self.draw(layout)
-        options = kdb.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        options.gds2_libname = "gusla"
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / f"{self.name}.gds"
-            layout.write(str(path), options)
-            return path.read_bytes()
+        return gds_bytes(layout)
 
     def lef(self):
         """Return the LEF abstract: the outline, the pins and every shape on li1 to met4."""
