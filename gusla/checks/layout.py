@@ -3,7 +3,7 @@
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -31,6 +31,9 @@ RESISTOR_RING = "ptap"
 DIFFUSION_IMPLANTS = {"nfet": tech.NSDM, "pfet": tech.PSDM}
 BODY_RINGS = {"nfet": "ptap", "pfet": "ntap"}
 RING_IMPLANTS = {"ptap": tech.PSDM, "ntap": tech.NSDM}
+
+# Read each block instance's netlist name from this GDS property
+INSTANCE_NAME = 61
 
 # Leave diffusion out of the tie search, since it would join every net of a row across its gates
 TIE_STACK = tuple(layer for layer in STACK if layer != tech.DIFF)
@@ -338,8 +341,93 @@ def check_cell(layout, cell):
     return findings, account
 
 
+def is_block(cell):
+    """Tell whether a top cell is a block, a cell of no primitive's name that holds instances."""
+    if cell.is_leaf():
+        return False
+    try:
+        classify(cell.name)
+    except CheckError:
+        return True
+    return False
+
+
+def block_instances(top):
+    """Return the instance names of each cell in a block's top cell, by cell name, and the naming errors.
+
+    Each instance carries its netlist name as GDS property 61.
+    """
+    names, errors = {}, []
+    for instance in top.each_inst():
+        name = instance.property(INSTANCE_NAME)
+        if not name:
+            centre = instance.dbbox().center()
+            errors.append(f"{top.name}: the instance of {instance.cell.name} at ({centre.x:.3f}, {centre.y:.3f}) "
+                          f"has no name in GDS property {INSTANCE_NAME}")
+            name = "unnamed"
+        names.setdefault(instance.cell.name, []).append(str(name))
+
+    # Refuse a name on two instances
+    every = [name for found in names.values() for name in found if name != "unnamed"]
+    for name in sorted(set(every)):
+        if every.count(name) > 1:
+            errors.append(f"{top.name}: {every.count(name)} instances carry the name {name}")
+    return names, errors
+
+
+def stray_gates(layout, top, layers):
+    """Return the gates of a block that no one of its cells draws, in the top cell's coordinates.
+
+    The block is flattened, so poly of the top cell or of one instance over diffusion of
+    another is found as well as a whole gate drawn in the top cell.
+    """
+    drawn, gates = kdb.Region(), {}
+    for instance in top.each_inst():
+        if instance.cell_index not in gates:
+            inner = CellLayers(layout, instance.cell)
+            gates[instance.cell_index] = inner[tech.POLY] & inner[tech.DIFF]
+        for placement in instance.cell_inst.each_cplx_trans():
+            drawn += gates[instance.cell_index].transformed(placement)
+    return (layers[tech.POLY] & layers[tech.DIFF]) - drawn
+
+
+def check_block(layout, top, path):
+    """Return the finding lines, the errors and the passed lines of a block.
+
+    Each cell that the top cell holds is checked once, and its lines name every instance
+    of it.  The gates outside every cell are reported in the top cell's coordinates.
+    """
+    names, naming = block_instances(top)
+    findings, errors, passed = [], [f"{path}: {error}" for error in naming], []
+
+    # Check each cell once under the names of its instances
+    for name in sorted(names):
+        users = ",".join(f"{top.name}/{instance}" for instance in sorted(names[name]))
+        try:
+            found, account = check_cell(layout, layout.cell(name))
+        except CheckError as error:
+            errors.append(f"{path}: {users} {error}")
+            continue
+        findings += [replace(finding, cell=f"{users} {name}").line(path) for finding in found]
+        if not found:
+            passed.append(f"{path}: {users} {name}: pass, {account}")
+
+    # Report every gate outside the cells
+    layers = CellLayers(layout, top)
+    stray = stray_gates(layout, top, layers)
+    for gate in stray.each():
+        x, y = layers.point(gate.bbox())
+        findings.append(Finding(top.name, x, y, "poly over diffusion outside every primitive cell").line(path))
+    if stray.is_empty():
+        passed.append(f"{path}: {top.name}: pass, {plural(len(names), 'cell')} and no gate outside them")
+    return findings, errors, passed
+
+
 def check_file(path):
-    """Return the findings, the errors and the passed cells of one GDS, cell by cell."""
+    """Return the findings, the errors and the passed cells of one GDS, cell by cell.
+
+    A top cell that is a block is checked through the cells of its instances.
+    """
     # Read the layout
     path = Path(path)
     if not path.is_file():
@@ -357,6 +445,11 @@ def check_file(path):
     # Check every top cell, so that one cell's error doesn't hide another's findings
     findings, errors, passed = [], [], []
     for cell in cells:
+        # Descend into a block
+        if is_block(cell):
+            found, wrong, fine = check_block(layout, cell, path)
+            findings, errors, passed = findings + found, errors + wrong, passed + fine
+            continue
         try:
             found, account = check_cell(layout, cell)
         except CheckError as error:

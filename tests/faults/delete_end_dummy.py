@@ -7,19 +7,21 @@ import klayout.db as kdb
 
 from gusla import tech
 
-from flat_cell import layer_region, read_flat_cell, replace_layer, write_layout
+from flat_cell import layer_region, read_part_or_flat_cell, replace_layer, write_layout
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Deliberate test bug: delete the outermost gate of a matched row at "
                                                  "one end, with its poly strap, contacts and li1 tie where no other "
-                                                 "dummy shares them, from a flat one-cell GDS in place.")
+                                                 "dummy shares them, from a flat one-cell GDS or from one part's "
+                                                 "cell inside the op-amp block, in place.")
     parser.add_argument("gds", help="layout to damage")
     parser.add_argument("--end", choices=("left", "right"), default="left", help="end of the row (default left)")
+    parser.add_argument("--part", help="part of the op-amp block to damage, pair or mirror, keeping the hierarchy")
     arguments = parser.parse_args(argv)
 
-    # Read the one flat cell
-    found = read_flat_cell(arguments.gds, "delete_end_dummy")
+    # Read the one flat cell, or the part's cell
+    found = read_part_or_flat_cell(arguments.gds, "delete_end_dummy", arguments.part)
     if found is None:
         return 2
     layout, cell = found

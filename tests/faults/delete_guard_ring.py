@@ -7,18 +7,19 @@ import klayout.db as kdb
 
 from gusla import tech
 
-from flat_cell import layer_region, read_flat_cell, replace_layer, write_layout
+from flat_cell import layer_region, read_part_or_flat_cell, replace_layer, write_layout
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Deliberate test bug: delete the tap ring of a flat one-cell GDS, "
-                                                 "with its contacts and implant, in place, so that no closed ring "
-                                                 "remains.")
+                                                 "or of one part's cell inside the op-amp block, with its contacts "
+                                                 "and implant, in place, so that no closed ring remains.")
     parser.add_argument("gds", help="layout to damage")
+    parser.add_argument("--part", help="part of the op-amp block to damage, pair or mirror, keeping the hierarchy")
     arguments = parser.parse_args(argv)
 
-    # Read the one flat cell
-    found = read_flat_cell(arguments.gds, "delete_guard_ring")
+    # Read the one flat cell, or the part's cell
+    found = read_part_or_flat_cell(arguments.gds, "delete_guard_ring", arguments.part)
     if found is None:
         return 2
     layout, cell = found

@@ -7,19 +7,24 @@ import klayout.db as kdb
 
 from gusla import tech
 
-from flat_cell import read_flat_cell, write_layout
+from flat_cell import read_flat_cell, read_named_cell, write_layout
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Deliberate test bug: cut a gap of one grid step (5 nm) across "
-                                                 "one side of the tap ring of a flat one-cell GDS, in place.")
+                                                 "one side of the tap ring of a flat one-cell GDS, or of a named "
+                                                 "flat cell inside a hierarchy, in place.")
     parser.add_argument("gds", help="layout to damage")
     parser.add_argument("--side", choices=("left", "right", "bottom", "top"), default="left",
                         help="side of the ring to cut (default left)")
+    parser.add_argument("--cell", help="flat cell to damage inside the hierarchy, in every placement of it")
     arguments = parser.parse_args(argv)
 
-    # Read the one flat cell
-    found = read_flat_cell(arguments.gds, "open_ring_gap")
+    # Read the one flat cell, or the named cell
+    if arguments.cell is None:
+        found = read_flat_cell(arguments.gds, "open_ring_gap")
+    else:
+        found = read_named_cell(arguments.gds, "open_ring_gap", arguments.cell)
     if found is None:
         return 2
     layout, cell = found
