@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test crossings mc offset-budget supply-paths pictures decks gmid clean
+.PHONY: all test crossings mc offset-budget supply-paths wiring-budget spacing pictures decks gmid clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -43,6 +43,14 @@ offset-budget: all
 # Split the rejection of a VDD and a VSS ripple by path at every corner, outside CI
 supply-paths: all
 	$(PYTHON) -m gusla.cli supply-paths
+
+# Find how much wiring each node of the op-amp takes before a loop or step row fails, outside CI
+wiring-budget: all
+	$(PYTHON) -m gusla.cli wiring-budget
+
+# Find the least clean gap between pairs of the op-amp's cells with signoff's DRC, outside CI
+spacing: $(PYTHON)
+	$(PYTHON) -m gusla.cli spacing
 
 # Draw a picture of every cell
 pictures: all

@@ -14,6 +14,7 @@ DEFAULT_CROSSINGS = "signoff/opamp_crossings.limits.toml"
 DEFAULT_SIZES = "gusla/blocks/opamp_sizes.toml"
 DEFAULT_OPAMP_CONFIG = "signoff/opamp.toml"
 DEFAULT_VALUES = "build/signoff/opamp/spec/values.csv"
+DEFAULT_EXTRACTED = "build/extracted/opamp.spice"
 
 # Damage the op-amp's input pair, load mirror and resistor array sizes in the fault runs
 RING_FAULT_CELL = "pfet_pair_w7_l4_f4_d1"
@@ -204,8 +205,29 @@ def supply_paths(arguments):
     return run_supply_paths(arguments.sizes, arguments.netlist, arguments.out, jobs, corners)
 
 
+def spacing(arguments):
+    """Place pairs of the op-amp's cells at several gaps and run signoff's DRC on each."""
+    from gusla.spacing import run_spacing
+    return run_spacing(arguments.out)
+
+
+def wiring_budget(arguments):
+    """Add wiring to each node of the op-amp in turn and print the budgets that the specification leaves."""
+    from gusla.sensitivity import default_jobs
+    from gusla.wiring import run_wiring_budget
+    jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
+    return run_wiring_budget(arguments.sizes, arguments.netlist, arguments.out, jobs)
+
+
+def nodes(arguments):
+    """Print the extracted capacitance of the op-amp's critical nodes against their wiring budgets."""
+    from gusla.blocks.wiring import NODES
+    from gusla.nodes import run_nodes
+    return run_nodes(arguments.netlist, NODES)
+
+
 def study_arguments(parser):
-    """Add the sizes, netlist, run folder and job count that both sensitivity studies take."""
+    """Add the sizes, netlist, run folder and job count that the sensitivity studies take."""
     parser.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
     parser.add_argument("--netlist", default="build/spice/opamp.spice",
                         help="op-amp netlist written from the sizes (default build/spice/opamp.spice)")
@@ -228,7 +250,7 @@ def main(argv=None):
     painter.add_argument("--build", default="build", help="folder that gusla build wrote (default build)")
     painter.set_defaults(handler=pictures)
     checker = commands.add_parser("check", help="report transistors outside a closed ring and rows that end without a dummy")
-    checker.add_argument("gds", nargs="+", help="layout files, one cell each")
+    checker.add_argument("gds", nargs="+", help="layout files of primitive cells or of a block")
     checker.set_defaults(handler=check)
     netlister = commands.add_parser("check-netlist", help="refuse ideal elements and m= on own subcircuits")
     netlister.add_argument("netlist", nargs="+", help="SPICE netlist files")
@@ -259,6 +281,20 @@ def main(argv=None):
     study_arguments(splitter)
     splitter.add_argument("--corner", help="corners, with commas between them (default the seven of the limits)")
     splitter.set_defaults(handler=supply_paths)
+    noder = commands.add_parser(
+        "nodes", help="print the extracted capacitance of the op-amp's critical nodes against their budgets",
+        description="Print, for each node of the wiring budget, its extracted capacitance to ground and to each "
+                    "other net, its total, its budget and the sizing's allowance. Exits with 1 when a node's total "
+                    "is over its budget, a node is missing or the netlist can't be read.")
+    noder.add_argument("--netlist", default=DEFAULT_EXTRACTED,
+                       help=f"netlist that signoff extract wrote (default {DEFAULT_EXTRACTED})")
+    noder.set_defaults(handler=nodes)
+    wirer = commands.add_parser("wiring-budget", help="add 25 and 50 fF to each node in turn and print its budget")
+    study_arguments(wirer)
+    wirer.set_defaults(handler=wiring_budget)
+    spacer = commands.add_parser("spacing", help="find the least clean gap between pairs of the op-amp's cells")
+    spacer.add_argument("--out", default="build/spacing", help="folder of the trials (default build/spacing)")
+    spacer.set_defaults(handler=spacing)
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 
