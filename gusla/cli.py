@@ -104,13 +104,14 @@ def build(arguments):
 
     # Write the op-amp's netlist from the committed sizes
     from gusla.blocks.netlist import SizesError
-    from gusla.blocks.opamp import write_netlist
+    from gusla.blocks.opamp import write_layout, write_netlist
     try:
         netlist = write_netlist(arguments.sizes, Path(arguments.build) / "spice" / "opamp.spice")
-    except SizesError as error:
+        layout = write_layout(arguments.sizes, Path(arguments.build) / "gds" / "opamp.gds")
+    except (SizesError, ValueError) as error:
         print(f"gusla build: ERROR: {error}", file=sys.stderr)
         return 1
-    print(f"opamp: {netlist} from {arguments.sizes}", flush=True)
+    print(f"opamp: {netlist} and {layout} from {arguments.sizes}", flush=True)
 
     # Write the configuration that signoff runs
     config = Path(arguments.config)

@@ -9,7 +9,7 @@ import pytest
 
 from gusla import tech
 from gusla.blocks.netlist import Block
-from gusla.blocks.opamp import Opamp
+from gusla.blocks.opamp import Opamp, OpampLayout
 from tests.conftest import ROOT
 from tests.test_check import FAULTS, check, damage, findings, load_fault
 
@@ -79,17 +79,21 @@ def write_block(path, placed):
     return path
 
 
-@pytest.fixture(scope="session")
-def block_gds(opamp, shared, tmp_path_factory):
+@pytest.fixture(scope="session", params=["small", "drawn"])
+def block_gds(request, opamp, shared, tmp_path_factory):
     """Return the block GDS that the tests copy and damage.
 
-    This is a small block of the op-amp's own cells: the input pair, the load mirror, M10's
-    cell under both of its instance names and a met2 wire.  The tests name only cells and
-    instances that the op-amp's netlist holds, so this fixture may return the drawn block
-    build/gds/opamp.gds instead.
+    The small block holds a few of the op-amp's own cells: the input pair, the load mirror,
+    M10's cell under both of its instance names and a met2 wire.  The drawn block is the
+    op-amp's own layout, written from the committed sizes.  The tests name only cells and
+    instances that the op-amp's netlist holds, so they run on both.
     """
     cell, names = shared
-    path = tmp_path_factory.mktemp("block") / "opamp.gds"
+    path = tmp_path_factory.mktemp(request.param) / "opamp.gds"
+    if request.param == "drawn":
+        print(f"writing the op-amp's layout into {path}")
+        path.write_bytes(OpampLayout(opamp).gds())
+        return path
     print(f"writing a small block of {opamp.pair.name}, {opamp.load.name} and {cell.name} into {path}")
     return write_block(path, [("XPAIR", opamp.pair), ("XLOAD", opamp.load)] + [(name, cell) for name in names[::-1]])
 

@@ -1,0 +1,126 @@
+# Placed cells of a block layout
+
+import functools
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from gusla import tech
+from gusla.primitive import Box, gds_bytes, write_drawing
+
+# Name each instance in the GDS by the property that Magic reads as an instance's name
+INSTANCE_NAME = 61
+
+SIDES = ("bottom", "top", "left", "right")
+
+
+@functools.lru_cache(maxsize=None)
+def cell_drawing(cell):
+    """Return a primitive's drawing, drawn once for every instance of the cell."""
+    return cell.drawing()
+
+
+def flatten(block, prefix=""):
+    """Return the primitive instances of a block and of the blocks inside it, their nets named in the top block.
+
+    A net inside a lower block that is not one of its ports is named INSTANCE/NET.
+    """
+    found = []
+    for instance in block.instances():
+        nets = tuple(instance.nets) if not prefix else tuple(
+            prefix[net] if net in prefix else f"{prefix['']}/{net}" for net in instance.nets)
+        if hasattr(instance.cell, "instances"):
+            inner = dict(zip(instance.cell.ports, nets))
+            inner[""] = instance.name if not prefix else f"{prefix['']}/{instance.name}"
+            found += flatten(instance.cell, inner)
+        else:
+            found.append(type(instance)(instance.name, instance.cell, nets))
+    return found
+
+
+@dataclass(frozen=True)
+class Placed:
+    """One primitive instance placed in a block, its extent's lower left corner at x, y in um.
+
+    flip_x mirrors the cell left to right and flip_y top to bottom, both within its extent.
+    """
+    instance: object
+    x: float
+    y: float
+    flip_x: bool = False
+    flip_y: bool = False
+
+    @property
+    def name(self):
+        return self.instance.name
+
+    @property
+    def cell(self):
+        return self.instance.cell
+
+    @property
+    def width(self):
+        return cell_drawing(self.cell).extent().width
+
+    @property
+    def height(self):
+        return cell_drawing(self.cell).extent().height
+
+    @property
+    def extent(self):
+        return Box(self.x, self.y, self.x + self.width, self.y + self.height)
+
+    def place(self, box):
+        """Return a box of the cell's drawing where it lies in the block."""
+        left, right = (self.width - box.right, self.width - box.left) if self.flip_x else (box.left, box.right)
+        bottom, top = (self.height - box.top, self.height - box.bottom) if self.flip_y else (box.bottom, box.top)
+        return Box(round(self.x + left, 3), round(self.y + bottom, 3), round(self.x + right, 3), round(self.y + top, 3))
+
+    def net(self, port):
+        """Return the block net on a port of the instance."""
+        if port not in self.cell.ports:
+            raise ValueError(f"{self.name}: {self.cell.name} has no port {port}: allowed {' '.join(self.cell.ports)}")
+        return self.instance.nets[self.cell.ports.index(port)]
+
+    def pins(self, port):
+        """Return every pin rectangle of a port as (layer, box) in the block."""
+        found = [(layer, self.place(box)) for name, layer, box in cell_drawing(self.cell).pins if name == port]
+        if not found:
+            raise ValueError(f"{self.name}: {self.cell.name} draws no pin {port}")
+        return found
+
+    def pin(self, port, side=None):
+        """Return one pin rectangle of a port as (layer, box), the outermost on a side where there are several."""
+        found = self.pins(port)
+        if len(found) == 1 and side is None:
+            return found[0]
+        if side not in SIDES:
+            raise ValueError(f"{self.name}: port {port} has {len(found)} pins: name a side, one of {', '.join(SIDES)}")
+        keys = {"bottom": lambda item: item[1].bottom, "top": lambda item: -item[1].top,
+                "left": lambda item: item[1].left, "right": lambda item: -item[1].right}
+        return min(found, key=keys[side])
+
+    def trans(self, dbu):
+        """Return the klayout.db transformation that places the cell."""
+        x = round((self.x + (self.width if self.flip_x else 0)) / dbu)
+        y = round((self.y + (self.height if self.flip_y else 0)) / dbu)
+        rotation = {(False, False): kdb.Trans.R0, (False, True): kdb.Trans.M0,
+                    (True, False): kdb.Trans.M90, (True, True): kdb.Trans.R180}[(self.flip_x, self.flip_y)]
+        return kdb.Trans(rotation, x, y)
+
+
+def block_gds(name, placements, drawing):
+    """Return the GDS bytes of a block: one instance of a cell for each placement, and the block's own drawing."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(name)
+    cells = {}
+    for placed in placements:
+        cell = placed.cell
+        if cell.name not in cells:
+            cells[cell.name] = layout.create_cell(cell.name)
+            write_drawing(layout, cells[cell.name], cell_drawing(cell))
+        instance = top.insert(kdb.CellInstArray(cells[cell.name].cell_index(), placed.trans(layout.dbu)))
+        instance.set_property(INSTANCE_NAME, placed.name)
+    write_drawing(layout, top, drawing)
+    return gds_bytes(layout)

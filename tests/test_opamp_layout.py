@@ -1,0 +1,277 @@
+# Op-amp layout
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+import gusla.blocks.opamp as opamp_module
+from gusla import tech
+from gusla.blocks.opamp import Opamp, OpampLayout, box_gap, miller_half
+from gusla.checks.connections import WiringError, check_pins
+from gusla.primitive import Box
+from tests.conftest import ROOT
+
+# Name the layers that only a primitive may draw
+DEVICE_LAYERS = {"diff": tech.DIFF, "tap": tech.TAP, "poly": tech.POLY, "nwell": tech.NWELL, "capm": tech.CAPM,
+                 "licon": tech.LICON, "poly resistor": tech.POLY_RESISTOR}
+
+# Pair each port's label purpose with its metal
+LABELS = {tech.MET1_LABEL: tech.MET1, tech.MET2_LABEL: tech.MET2, tech.MET3_LABEL: tech.MET3,
+          tech.MET4_LABEL: tech.MET4}
+
+# Plant the op-amp's patches in a copy, and read the verdict of signoff's LVS on it
+PATCHES = [("m6_quarter_width.patch", "PASS"), ("cc_half_open.patch", "PASS"), ("rz_shorted.patch", "FAIL")]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Return the layout of the committed sizes and the path of its GDS."""
+    layout = OpampLayout(Opamp())
+    path = tmp_path_factory.mktemp("layout") / "opamp.gds"
+    path.write_bytes(layout.gds())
+    print(f"wrote the op-amp's layout, {layout.width:.2f} x {layout.height:.2f} um, into {path}")
+    return layout, path
+
+
+def read_top(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top, = layout.top_cells()
+    return layout, top
+
+
+def netlist_calls(text):
+    """Count the primitive instances that the op-amp's netlist calls, through its inner blocks.
+
+    A block's body calls only subcircuits of the netlist, and a primitive's body calls kit devices.
+    """
+    bodies, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = bodies.setdefault(words[1], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].upper().startswith("X"):
+            current.append(words[-1])
+
+    def count(name):
+        found = Counter()
+        for callee in bodies.get(name, []):
+            inner = bodies.get(callee, [])
+            if inner and all(call in bodies for call in inner):
+                found.update(count(callee))
+            else:
+                found[callee] += 1
+        return found
+    return count("opamp")
+
+
+def port_labels(path):
+    """Return each port label of the top cell with the metal it stands on, or raise ValueError."""
+    layout, top = read_top(path)
+    found = {}
+    for label, metal in LABELS.items():
+        index = layout.find_layer(*label)
+        if index is None:
+            continue
+        shapes = kdb.Region(top.shapes(layout.find_layer(*metal))) if layout.find_layer(*metal) is not None \
+            else kdb.Region()
+        for shape in top.shapes(index).each():
+            text = shape.text
+            point = kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
+            if kdb.Region(point).inside(shapes).is_empty():
+                raise ValueError(f"label {text.string} at ({text.x * layout.dbu:.3f}, {text.y * layout.dbu:.3f}) "
+                                 f"stands on no {metal} shape of the top cell")
+            found[text.string] = (metal, text.x * layout.dbu, text.y * layout.dbu)
+    return found
+
+
+def test_top_cell_holds_one_instance_of_each_netlist_call(drawn):
+    layout, path = drawn
+    gds, top = read_top(path)
+    placed = Counter(gds.cell(instance.cell_index).name for instance in top.each_inst())
+    opamp = Opamp()
+    calls = netlist_calls(opamp.netlist())
+    print(f"{sum(placed.values())} instances of {len(placed)} cells")
+    assert placed == calls
+
+    # Count by hand the pair, the resistor array, Cc's two halves, the shared M10 and MC1, and MS1's pieces
+    assert placed[opamp.pair.name] == 1
+    assert placed[opamp.resistors.name] == 1
+    assert placed["mim_w11p03_l11p03_2x1_c2"] == 2
+    assert placed["pfet_w4p3_l2_f1"] == 2
+    assert placed["pfet_w0p42_l20_f1"] == 5
+
+    # Count 21 instances of the op-amp's own and 11 of the bias generator's, MS1 as five pieces
+    assert sum(placed.values()) == 21 + 11
+
+
+def test_top_cell_draws_no_device_layer_of_its_own(drawn):
+    _, path = drawn
+    gds, top = read_top(path)
+    for name, layer in DEVICE_LAYERS.items():
+        index = gds.find_layer(*layer)
+        own = 0 if index is None else top.shapes(index).size()
+        print(f"{name}: {own} shapes in the top cell")
+        assert own == 0
+
+
+def test_instances_carry_their_netlist_names(drawn):
+    layout, path = drawn
+    gds, top = read_top(path)
+    names = sorted(instance.property(61) for instance in top.each_inst())
+    assert names == sorted(layout.placed)
+    assert {"XPAIR", "XLOAD", "XCC1", "XCC2", "XMC1", "XMS1_5"} <= set(names)
+
+
+def test_ports_are_labelled_on_their_metal_at_the_edges_in_port_order(drawn):
+    layout, path = drawn
+    found = port_labels(path)
+    print(found)
+    assert list(found) == ["VDD", "VSS", "INP", "INN", "OUT"]
+    assert [port for port, _, _ in layout.drawing.pins] == list(Opamp.ports)
+    _, _, y = found["VDD"]
+    assert y > layout.height - 2
+    _, _, y = found["VSS"]
+    assert y < 2
+    for port in ("INP", "INN"):
+        assert found[port][1] < 1
+    assert found["OUT"][1] > layout.width - 1
+
+
+def test_moved_out_label_is_refused(drawn, tmp_path):
+    _, path = drawn
+    gds, top = read_top(path)
+    index = gds.find_layer(*tech.MET2_LABEL)
+    for shape in list(top.shapes(index).each()):
+        if shape.text.string == "OUT":
+            text = shape.text
+            shape.text = kdb.Text("OUT", kdb.Trans(text.x, text.y + 20000))
+    moved = tmp_path / "moved.gds"
+    gds.write(str(moved))
+    with pytest.raises(ValueError, match="label OUT at .* stands on no"):
+        port_labels(moved)
+
+
+def test_every_pin_lies_on_its_net(drawn):
+    layout, path = drawn
+    faults = check_pins(path, layout.pins())
+    print(f"{len(layout.pins())} pins probed, {len(faults)} faults")
+    assert faults == []
+
+
+def test_wiring_check_finds_a_planted_short_and_open(drawn, tmp_path):
+    layout, path = drawn
+    a = layout.tracks_a
+    gds, top = read_top(path)
+    met2 = top.shapes(gds.find_layer(*tech.MET2))
+
+    # Join the G6 and G7 tracks by a met2 bar beside M8's drain, where both run
+    _, x, _ = layout.pin_point("G7", "XM8", "D")
+    x += 1.0
+    met2.insert(kdb.Box(round((x - 0.15) * 1000), round(a["G6"] * 1000), round((x + 0.15) * 1000),
+                        round(a["G7"] * 1000)))
+    shorted = tmp_path / "shorted.gds"
+    gds.write(str(shorted))
+    faults = check_pins(shorted, layout.pins())
+    print(faults)
+    assert any(fault.startswith("short: ") and "G6" in fault and "G7" in fault for fault in faults)
+
+    # Cut the OUT track between the output stage and Cc
+    gds, top = read_top(path)
+    cut = kdb.Region(kdb.Box(round((layout.width - 3.0) * 1000), round((a["OUT"] - 0.3) * 1000),
+                             round((layout.width - 2.0) * 1000), round((a["OUT"] + 0.3) * 1000)))
+    index = gds.find_layer(*tech.MET2)
+    remaining = kdb.Region(top.shapes(index)) - cut
+    top.shapes(index).clear()
+    top.shapes(index).insert(remaining)
+    opened = tmp_path / "opened.gds"
+    gds.write(str(opened))
+    faults = check_pins(opened, layout.pins())
+    print(faults)
+    assert any(fault.startswith("open: OUT is in 2 pieces") for fault in faults)
+
+
+def test_wiring_check_fails_without_a_layout_or_a_pin_metal(drawn, tmp_path):
+    layout, path = drawn
+    with pytest.raises(WiringError, match="no such layout"):
+        check_pins(tmp_path / "missing.gds", layout.pins())
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout")
+    with pytest.raises(WiringError, match="can't read the layout"):
+        check_pins(garbled, layout.pins())
+    with pytest.raises(WiringError, match="no .* metal at"):
+        check_pins(path, [("OUT", "nowhere", tech.MET4, Box(-50, -50, -49, -49))])
+
+
+def test_routes_refuse_a_pin_on_another_net():
+    layout = OpampLayout(Opamp())
+    with pytest.raises(ValueError, match="XM6.G is on G6, not on G7"):
+        layout.drop("G7", "XM6", "G", layout.tracks_a["G7"])
+
+
+def test_floorplan_refuses_cells_closer_than_their_spacing(monkeypatch):
+    monkeypatch.setattr(opamp_module, "NFET_GAP", 0.5)
+    with pytest.raises(ValueError, match=r"stand 0\.5\d* um apart: allowed at least 1\.0 um between a nfet and a nfet"):
+        OpampLayout(Opamp())
+
+
+@pytest.mark.parametrize("first, second, gap", [
+    (Box(0, 0, 1, 1), Box(3, 0, 4, 1), 2.0),
+    (Box(0, 0, 1, 1), Box(0, 1.5, 1, 2), 0.5),
+    (Box(0, 0, 1, 1), Box(4, 5, 5, 6), 5.0),
+    (Box(0, 0, 2, 2), Box(1, 1, 3, 3), -1.0),
+])
+def test_box_gap_in_both_orders(first, second, gap):
+    assert box_gap(first, second) == pytest.approx(gap)
+    assert box_gap(second, first) == pytest.approx(gap)
+
+
+def test_cc_halves_refuse_an_odd_column_count():
+    assert miller_half(11.03, 11.03, 2, 2).name == "mim_w11p03_l11p03_2x1_c2"
+    with pytest.raises(ValueError, match=r"columns = 3 can't be split into two equal arrays"):
+        miller_half(11.03, 11.03, 2, 3)
+
+
+def project_copy(folder):
+    """Copy the project's tracked files, and link its interpreter, into a folder."""
+    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    for name in listed.split():
+        source = ROOT / name
+        if source.is_file():
+            target = folder / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+    return folder
+
+
+@pytest.mark.parametrize("patch, verdict", PATCHES)
+def test_patched_copy_builds_and_lvs_matches_its_netlist(tmp_path, patch, verdict):
+    copy = project_copy(tmp_path / "copy")
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    # Build the patched netlist and layout with the copy's own package
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    built = subprocess.run([sys.executable, "-m", "gusla.cli", "build"], cwd=copy, env=environment,
+                           capture_output=True, text=True)
+    print(built.stdout[-400:])
+    assert built.returncode == 0, built.stderr
+
+    # Match the layout to its patched netlist
+    run = subprocess.run(["signoff", "run", "signoff/opamp.toml", "--only", "lvs"], cwd=copy,
+                         capture_output=True, text=True, timeout=600)
+    print(run.stdout[-1500:])
+    lvs = re.search(r"^(PASS|FAIL)\s+lvs\b.*$", run.stdout, re.M)
+    assert lvs, run.stdout + run.stderr
+    assert lvs.group(1) == verdict
