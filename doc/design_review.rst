@@ -23,9 +23,11 @@ and ``gusla report``, described in doc/opamp.rst. ``signoff run
 signoff/opamp.toml`` runs the benches on the schematic at the seven corners
 of the specification, and at commit 57adf31 every binding row was met there
 and every fault was caught. ``make crossings`` met every binding row at the
-seven crossings at the same commit. The layout is not built yet. Every row
-that is not met or not built is listed in ``signoff/pending``, which CI prints
-on every run.
+seven crossings at the same commit. Of release 0.3 the layout exists: the
+block drawn from the primitives, clean in signoff's DRC and LVS, with the
+benches run on its extraction. At commit 424f0cb every binding row but the
+phase margin was met there. Every row that is not met or not built is listed
+in ``signoff/pending``, which CI prints on every run.
 
 Findings of the design review
 -----------------------------
@@ -58,7 +60,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Caught on the schematic. The patch cuts M6 to w 0.44 um in the sizes
        file, and the phase margin fell to 48.6 to 56.5 deg at all seven
        corners, least at ``ff_hot`` (commit 57adf31, ``signoff run
-       signoff/opamp.toml``). The extracted run comes with 0.3.
+       signoff/opamp.toml``). On the extracted layout at commit 424f0cb the
+       row misses without the fault, 59.83 deg at ``ff_hot``, so the fault
+       is listed as ``opamp:faults:m6_quarter_width``.
    * - 2
      - At the slowest corner the MIM is 1.136 of typical and gm1 falls to 0.75
        to 0.84 of typical, so a GBW of 6.7 MHz at tt drops to 4.8 to 4.9 MHz,
@@ -79,7 +83,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        signoff/opamp.toml``). It measured 6.53 MHz at ``ss_hot``, 8.53 MHz at
        tt and 11.3 MHz at ``ff_cold``. At the crossings it measured 6.47 MHz
        at ``ss_cold_3v0`` and 11.0 MHz at ``ss_cold_low_rc`` (same commit,
-       ``make crossings``). The extracted runs come with 0.3.
+       ``make crossings``). On the extracted layout at commit 424f0cb it
+       measured 5.93 MHz at ``ss_hot`` and 10.4 MHz at ``ff_cold``. The
+       crossings on the extracted layout come with release 0.3's second part.
    * - 3
      - With 6.1 uA of tail current at ss -40 C, less the charge of the tail
        node's 40 to 60 fF, rising slew was 5.0 V/us. At the ff -40 C
@@ -95,8 +101,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        schematic (commit 57adf31). Its least rising slew is 6.00 V/us, at
        ``ss_cold``. ``make crossings`` measured 5.77 V/us at
        ``ff_cold_high_rc`` and 5.74 V/us at ``ss_cold_3v0``, the least of the
-       crossings (same commit). The extracted runs come with 0.3. The
-       crossings' margin is thin, see case 2 of the second review.
+       crossings (same commit). On the extracted layout at commit 424f0cb the
+       least rising slew was 5.41 V/us, at ``ss_cold``. The crossings' margin
+       is thin, see case 2 of the second review.
    * - 4
      - At the ss 125 C low-passive crossing the bias current is 2.09 times
        typical. A 34 uA budget then reaches 71 uA, and the 1.5 pF option
@@ -109,8 +116,8 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        62.1 uA at ``ss_hot_low_rc`` (commit 20f750e). The supply bench exists
        and ran at all seven corners on the schematic (commit 57adf31). It
        measured 40.5 uA at tt and 64.0 uA at ``ff_hot``. ``make crossings``
-       measured 64.3 uA at ``ss_hot_low_rc`` (same commit). The extracted runs
-       come with 0.3.
+       measured 64.3 uA at ``ss_hot_low_rc`` (same commit). On the extracted
+       layout at commit 424f0cb it measured 62.3 uA at ``ff_hot``.
    * - 5
      - A miss at a crossing, or a planted fault that is built but not caught,
        had no row to be listed under. The locked list of open rows held none,
@@ -124,9 +131,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Covered. The lock check passes, and every row of ``signoff/pending``
        is on the locked list or starts with ``tool:``. ``make crossings``
        runs ``signoff run signoff/opamp_crossings.toml``, whose ten
-       ``/schematic`` rows were dropped once it met them (commit 57adf31). The
-       three schematic faults are caught, so no ``opamp:faults:`` row is
-       listed.
+       ``/schematic`` rows were dropped once it met them (commit 57adf31). On
+       the extracted layout at commit 424f0cb, ``m6_quarter_width`` and
+       ``cc_half_open_pm`` can't be judged while the phase margin misses, and
+       are listed as ``opamp:faults:`` rows.
    * - 6
      - With a quasi-floating gate, about 1.1 pC must reach the coupling
        capacitor through a resistor that carries about 20 nA. The output then
@@ -137,8 +145,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - The power-up bench exists with the rule of case 1 of the second
        review, and ran with both ramps at all seven corners on the schematic
        (commit 57adf31). The longest settling was 3.19 us, at ``ss_hot`` with
-       the 1 us ramp, and 3.13 us at the crossings. The extracted runs come
-       with 0.3.
+       the 1 us ramp, and 3.13 us at the crossings. On the extracted layout at
+       commit 424f0cb the longest was 3.37 us, at ``ss_hot`` with the 1 us
+       ramp.
    * - 7
      - A hot PMOS at L 2 um loses gain through drain-to-body current that
        ``@m[gds]`` does not show. Its gm/gds is 48 to 75 at ff 125 C, which
@@ -155,8 +164,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        gain devices use L 1 um. The loop and swing benches exist and ran at
        all seven corners on the schematic (commit 57adf31). At ``ff_hot`` they
        measured 79.3 dB of DC gain and swing margins of 0.216 V at VSS and
-       0.208 V at VDD, the worst of the seven corners. The extracted runs come
-       with 0.3.
+       0.208 V at VDD, the worst of the seven corners. On the extracted layout
+       at commit 424f0cb they measured 80.7 dB and margins of 0.199 V and
+       0.196 V at ``ff_hot``.
    * - 8
      - The kit gives pfet_g5v0d10v5 a VT mismatch of about 12 mV um, so a pair
        of 3.5/1 to 10/2 has 5 to 9 mV of offset sigma against the 2 mV
@@ -242,8 +252,8 @@ the description of the part it concerns.
        rail and one whose output never moves.
      - Covered on the schematic. The bench ran at all seven corners (commit
        5863a01), and ``tests/test_bench_powerup.py`` holds both failing
-       models. The extracted run comes with 0.3, on the pending row
-       ``opamp:spec:power_up``.
+       models. On the extracted layout it settled within 3.37 us at every
+       corner (commit 424f0cb), and the row is no longer listed.
    * - 2
      - A change after release 0.3 can break a binding crossing row unseen.
        ``make crossings`` runs once on the schematic at 0.2 and once on the
@@ -263,5 +273,138 @@ the description of the part it concerns.
        ``gusla:run:crossings``.
      - ``make crossings`` exists and met every binding row on the schematic
        (commit 57adf31). Its least rising slew was 5.74 V/us at
-       ``ss_cold_3v0``, against 6.00 V/us at ``ss_cold`` in CI. The extracted
-       run comes with 0.3.
+       ``ss_cold_3v0``, against 6.00 V/us at ``ss_cold`` in CI. The crossings
+       on the extracted layout come with release 0.3's second part.
+
+Findings of the review of the layout plan
+-----------------------------------------
+
+Two reviews read the plan for the layout before release 0.3 was handed out
+(Gusla design review, section Review of the release 0.3 layout plan). The
+first read the plan against the requirements, the locked files and the
+library's code, and found cases 16 to 20. The second read the two layout
+tasks and found cases 21 to 25, to which it gave no severity. The severities
+of 21 to 25 below are the project's own. The runs named are at commit
+424f0cb, on the extracted layout unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 16
+     - Inside one 2 x 2 MIM array all four top plates share one met4 bus, so
+       half of Cc can't be opened. An open top plate has no DC path, and
+       ngspice finds a singular matrix on it.
+     - high
+     - Cc is two 2 x 1 arrays, ``XCC1`` and ``XCC2``, joined in the block.
+       The ``cc_half_open`` patch puts ``XCC2``'s top plate on an open net in
+       the netlist and leaves its met4 bus without its route in the layout.
+       The configuration sets ``rshunt=1e12``.
+     - ``cc_half_open_gbw`` and ``cc_half_open_pm`` on the extracted block.
+       ``tests/test_opamp_layout.py`` builds the patched copy and runs
+       signoff's LVS on it.
+     - The patched copy matches its patched netlist in LVS.
+       ``cc_half_open_gbw`` is caught at 20.0 MHz at ff_cold.
+       ``cc_half_open_pm`` can't be caught while the phase margin misses
+       without it, and is listed as ``opamp:faults:cc_half_open_pm``.
+   * - 17
+     - A quarter of M6's width must lie on the 5 nm grid, and the smaller
+       cell moves M6's gate pad and drain bus, so a route to a fixed point
+       would open M6's gate.
+     - medium
+     - The patch cuts M6 from 1.7 to 0.425 um, on the grid. Every instance
+       is placed from its cell's extent and every route ends on the pin that
+       the primitive reports.
+     - ``tests/test_opamp_layout.py`` builds the patched copy and runs
+       signoff's LVS on it.
+     - The patched copy builds and matches its patched netlist. The fault is
+       listed as ``opamp:faults:m6_quarter_width`` while the phase margin
+       misses without it.
+   * - 18
+     - M7's gate is driven only through the floating source and carries
+       about 90 fF of gate. The plan's wiring budgets came from the
+       feasibility design, and the sizing's loop model leaves out the pole
+       at M7's gate.
+     - medium
+     - ``gusla wiring-budget`` set each node's budget on the committed
+       netlist before routing. MB1, MB2 and M8 stand against M7's gate pad.
+       The loop model gains the pole in release 0.3's second part.
+     - The wiring budget table and ``gusla nodes`` in the op-amp guide, and
+       the loop bench at ff_cold and ff_hot on the extracted block.
+     - Open. G7 holds 24.2 fF against a budget of 20 fF, most of it inside
+       M7. The phase margin is 59.83 deg at ff_hot on the extracted block,
+       listed as ``opamp:spec:phase_margin``.
+   * - 19
+     - The damage scripts edited only a top cell's own shapes and
+       ``gusla check`` classified only top cells, so on the block both
+       stopped with an error. Several devices share one cell.
+     - low
+     - The scripts take the part (``pair``, ``mirror``), find its cell from
+       the block's description, refuse a cell placed more than once and keep
+       the hierarchy. ``gusla check`` descends into the block and names the
+       instances that use a cell.
+     - ``block_guard_ring_deleted`` and ``block_dummy_deleted``, and
+       ``tests/test_check_block.py`` on a small block and on the drawn one.
+     - Both faults are caught on the block, each finding naming its
+       instance.
+   * - 20
+     - The sweep holds none of the op-amp's own cells, so the primitives'
+       rows never measure the 52-strip Rz and Rb array.
+     - low
+     - The sweep gains every cell of the op-amp, written from the sizes file.
+     - ``res_ratio``, ``mirror_ratio`` and ``pair_balance`` on the block's
+       cells.
+     - Comes with release 0.3's second part.
+   * - 21
+     - Once the layout is named, a fault is judged on its extracted row, and
+       counts no catch on a row that fails without it. A fault build that
+       remakes only the netlist would simulate the clean layout.
+     - medium
+     - Each fault's build remakes the layout as well, because ``gusla
+       build`` writes both views. A fault whose row fails is listed.
+     - The op-amp's ``[[fault]]`` entries.
+     - ``cc_half_open_gbw``, ``rz_shorted`` and both block deletions are
+       caught. ``m6_quarter_width`` and ``cc_half_open_pm`` are listed.
+   * - 22
+     - Naming the layout removes every ``/schematic`` item and computes the
+       figure of merit, so their pending rows would fail CI.
+     - medium
+     - The same change removed those rows. The schematic's figures come from
+       ``signoff sim ... --schematic``.
+     - ``signoff run signoff/opamp.toml`` in CI.
+     - Covered. No ``/schematic`` row or goal row is listed.
+   * - 23
+     - Re-sizing moves the finger widths that name the cells, so a damage
+       script aimed at a cell name, a patch hunk for M6 and a test's instance
+       count would stop applying.
+     - low
+     - The scripts find the part's cell from the block's description, the
+       instance counts come from the netlist as well as by hand, and after a
+       re-sizing the patch is remade and every fault run again.
+     - ``tests/test_check_block.py``, ``tests/test_opamp_layout.py``
+     - Covered for the committed sizes. The remaking after a re-sizing
+       comes with release 0.3's second part.
+   * - 24
+     - The node report was asked against budgets that the budget run did not
+       set, and an extraction with wire resistance names a net's pieces
+       ``NET__*``.
+     - low
+     - The budget run covers all six nodes, the report prints "none" where
+       the sizing has no allowance and sums a net's pieces.
+     - ``tests/test_nodes.py``, with a hand calculation of a met2 wire and a
+       second simulation.
+     - Covered.
+   * - 25
+     - The per-node report came only with the second layout task, so an
+       over-budget route could land unnoticed.
+     - low
+     - ``gusla nodes`` came with the first layout task.
+     - ``gusla nodes`` on the extracted block, in the op-amp guide.
+     - Covered. The report shows G6, G7, LOAD, CZ and OUT over their
+       budgets, named in the op-amp guide.

@@ -9,7 +9,7 @@
 
 devices writes doc/opamp_devices.rst from the committed sizes file. figures writes
 doc/opamp_figures.rst from the values.csv that signoff run leaves, one row per corner, or with
---config a table of that configuration's corners. worst writes the worst value of each row over
+--config a table of that configuration's corners, and with --netlist layout from the extracted layout's items. worst writes the worst value of each row over
 the corners, with the worst phase margin and the least swing of gusla report.
 """
 
@@ -82,18 +82,18 @@ def devices_text(path=SIZES):
     return "\n".join(lines)
 
 
-def read_values(path):
-    """Return {(row, where): value} of the schematic items of a values.csv that signoff run left."""
+def read_values(path, netlist="schematic"):
+    """Return {(row, where): value} of the schematic or layout items of a values.csv that signoff run left."""
     try:
         records = report.read_values(path)
     except report.ReportError as error:
         raise TableError(str(error)) from None
-    return {(record.row, record.where): record.value for record in records if record.netlist == "schematic"}
+    return {(record.row, record.where): record.value for record in records if record.netlist == netlist}
 
 
-def figures_text(values_path, run, corners=CORNERS):
-    """Return the measured figures table's RST, one row per corner."""
-    values = read_values(values_path)
+def figures_text(values_path, run, corners=CORNERS, netlist="schematic"):
+    """Return the measured figures table's RST, one row per corner, from the schematic's or the layout's items."""
+    values = read_values(values_path, netlist)
     rows = []
     for corner in corners:
         row = [corner]
@@ -153,6 +153,8 @@ def main(argv=None):
     figures.add_argument("--run", required=True, help="the commit and configuration of that run")
     figures.add_argument("--config", help="sign-off configuration whose corners make the rows "
                          "(default the seven corners of signoff/opamp.toml)")
+    figures.add_argument("--netlist", choices=("schematic", "layout"), default="schematic",
+                         help="read the items of the schematic or of the extracted layout (default schematic)")
     figures.add_argument("--out", default=str(FIGURES))
     worst = commands.add_parser("worst", help="write the worst-corner table from a signoff run")
     worst.add_argument("--config", default="signoff/opamp.toml", help="sign-off configuration of the run")
@@ -164,7 +166,7 @@ def main(argv=None):
         if arguments.command == "devices":
             text = devices_text(arguments.sizes)
         elif arguments.command == "figures":
-            text = figures_text(arguments.values, arguments.run, config_corners(arguments.config))
+            text = figures_text(arguments.values, arguments.run, config_corners(arguments.config), arguments.netlist)
         else:
             text = worst_text(arguments.config, arguments.values, arguments.run)
     except TableError as error:

@@ -136,6 +136,14 @@ def pictures(arguments):
             print(f"gusla pictures: {error}. Run gusla build first.", file=sys.stderr)
             return 2
         print(f"[{number}/{len(cells)}] {png}", flush=True)
+
+    # Draw the op-amp's block as well
+    try:
+        png = write_picture(folder / "gds" / "opamp.gds", folder / "pictures" / "opamp.png", 1400, 800)
+    except FileNotFoundError as error:
+        print(f"gusla pictures: {error}. Run gusla build first.", file=sys.stderr)
+        return 2
+    print(f"opamp: {png}", flush=True)
     return 0
 
 
@@ -246,7 +254,7 @@ def main(argv=None):
     builder.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration to write (default {DEFAULT_CONFIG})")
     builder.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
     builder.set_defaults(handler=build)
-    painter = commands.add_parser("pictures", help="draw a PNG of every built cell into build/pictures/")
+    painter = commands.add_parser("pictures", help="draw a PNG of every built cell and of the op-amp into build/pictures/")
     painter.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
     painter.add_argument("--build", default="build", help="folder that gusla build wrote (default build)")
     painter.set_defaults(handler=pictures)

@@ -22,8 +22,11 @@ def load_generator():
 tables = load_generator()
 
 
-def values_csv(folder, skip=None, replace=None):
-    """Write a values.csv of every column at every corner, each value unique, and return its path."""
+def values_csv(folder, skip=None, replace=None, netlist="schematic", other="extracted"):
+    """Write a values.csv of every column at every corner, each value unique, and return its path.
+
+    The unique values are on the named netlist, and 999 on the other one.
+    """
     lines = ["row,where,value,unit,netlist"]
     number = 0
     for corner in tables.CORNERS:
@@ -33,8 +36,8 @@ def values_csv(folder, skip=None, replace=None):
             if (name, where) == skip:
                 continue
             value = replace if (name, where) == ("gbw", "ss_cold") and replace else f"{number}.5"
-            lines.append(f"{name},{where},{value},x,schematic")
-            lines.append(f"{name},{where},999,x,extracted")
+            lines.append(f"{name},{where},{value},x,{netlist}")
+            lines.append(f"{name},{where},999,x,{other}")
     path = folder / "values.csv"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -67,6 +70,14 @@ def test_figures_table_takes_the_schematic_values(tmp_path):
     width = len(tables.COLUMNS) + 1
     typical = cells[width:2 * width]
     assert typical == ["tt"] + [f"{number}.5" for number in range(1, width)]
+
+
+def test_figures_table_takes_the_layout_values_when_asked(tmp_path):
+    path = values_csv(tmp_path, netlist="layout", other="schematic")
+    text = tables.figures_text(path, "a run", netlist="layout")
+    assert "999" not in text and "1.5" in text
+    with pytest.raises(tables.TableError, match="no value of dc_gain at tt"):
+        tables.figures_text(values_csv(tmp_path, netlist="layout", other="extracted"), "a run")
 
 
 @pytest.mark.parametrize("case, message", [

@@ -125,7 +125,7 @@ ResistorArray(w=1.0, l=10, resistors=(("R", 2),))
 | Layout | build/gds/NAME.gds |
 | Abstract | build/lef/NAME.lef |
 
-`make pictures` draws a PNG of every cell into build/pictures, in the kit's KLayout colours. The drawing of each primitive is described in doc/primitives.rst.
+`make pictures` draws a PNG of every cell and of the op-amp into build/pictures, in the kit's KLayout colours. The drawing of each primitive is described in doc/primitives.rst.
 
 The cells that are built and signed off are the sweep in `tests/cases/primitives.toml`. To add a cell, add it to the sweep. `gusla build` generates `signoff/primitives.toml` from the sweep, so you never edit that file by hand. `make clean` removes build/.
 
@@ -142,7 +142,7 @@ The benches in `benches/` are ngspice decks that signoff runs on the extracted c
 
 ## Layout check
 
-`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type, every pair, mirror or resistor row that does not end in dummies, and every matched MIM array whose ring of dummy units has a gap. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify.
+`gusla check build/gds/*.gds` reports every transistor outside a closed tap ring of its body type, every pair, mirror or resistor row that does not end in dummies, and every matched MIM array whose ring of dummy units has a gap. It exits with 1 on a finding and 2 on a file or cell that it cannot read or classify. On a block such as `build/gds/opamp.gds` it checks every cell that the block places, names the instances that use a cell with a finding, and reports any gate drawn in the block's own top cell.
 
 ## Sizing
 
@@ -165,18 +165,21 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 
 ## Op-amp
 
-`gusla build` also writes the op-amp's netlist, the subcircuit `opamp` with the ports `VDD VSS INP INN OUT`, to `build/spice/opamp.spice` from the committed sizes file. Its devices are instances of the primitives, and its constant-gm bias generator is the subcircuit `cgm_bias`. `make` also sizes the op-amp again into `build/sizes/opamp_sizes.toml`, and the sign-off holds the committed sizes file to it. doc/opamp.rst describes the circuit, its devices and its measured figures.
+`gusla build` also writes the op-amp's netlist, the subcircuit `opamp` with the ports `VDD VSS INP INN OUT`, to `build/spice/opamp.spice`, and its layout to `build/gds/opamp.gds`, both from the committed sizes file. Its devices are instances of the primitives, and its constant-gm bias generator is the subcircuit `cgm_bias`. The layout's top cell holds one instance of every primitive cell that the netlist calls and the wiring between them, which `gusla/route.py` draws. `make` also sizes the op-amp again into `build/sizes/opamp_sizes.toml`, and the sign-off holds the committed sizes file to it. doc/opamp.rst describes the circuit, its devices and its measured figures.
 
 | Command | What it does |
 |---|---|
-| `.venv/bin/gusla build --sizes FILE` | writes the op-amp's netlist from another sizes file |
+| `.venv/bin/gusla build --sizes FILE` | writes the op-amp's netlist and layout from another sizes file |
 | `.venv/bin/gusla check-netlist FILE...` | refuses any ideal element (an R, C, L, V, I, E, F, G, H or B line) and any `m=` on a subcircuit of the project's own, and names the line |
-| `signoff run signoff/opamp.toml` | runs the op-amp's benches at the seven corners of the specification, holds them to its limits and plants its three faults |
+| `signoff run signoff/opamp.toml` | runs DRC, LVS and extraction on the op-amp's layout and its benches on the extracted netlist at the seven corners of the specification, holds them to its limits and plants its six faults |
+| `.venv/bin/gusla nodes` | prints the capacitance of each node of the wiring budget in `build/extracted/opamp.spice`, which `signoff extract signoff/opamp.toml opamp` writes, against its budget |
 | `.venv/bin/gusla report` | prints the worst value of each row over the corners of the last sign-off run, with the worst phase margin and the least swing |
 | `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows at the crossings of the specification's ranges, outside CI |
 | `make mc` | runs the offset bench on 300 mismatch samples outside CI and writes `doc/offset_mc.md` |
 | `make offset-budget` | puts 1 mV on each device's gate in turn, runs the offset bench at tt and prints each device's share of the offset sigma |
 | `make supply-paths` | moves one group of instances at a time onto a rippled supply and prints each group's part of the supply rejection at 1 kHz |
+| `make wiring-budget` | adds 25 and 50 fF on each node of the wiring budget in turn, runs the loop and step benches and prints each node's budget |
+| `make spacing` | places two cells at several gaps and runs signoff's DRC on them, for the spacings of the floorplan |
 
 The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from `{vdd}`, loads the output with 5 pF and holds the input common mode at half the supply.
 
@@ -194,4 +197,4 @@ The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from
 
 The first five benches feed the binding rows. The last four feed the stretch rows, which signoff prints and which gate nothing. An unmet stretch row is listed in `signoff/pending` as `gusla:stretch:ROW`.
 
-The layout of the op-amp is not built yet, so its rows stay open in `signoff/pending` and `signoff run signoff/opamp.toml` ends with SIGNOFF OPEN.
+On the extracted layout every binding row but the phase margin is met, so that row and the two faults that it leaves unjudged stay open in `signoff/pending`, and `signoff run signoff/opamp.toml` ends with SIGNOFF OPEN.
