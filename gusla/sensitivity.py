@@ -563,19 +563,29 @@ def print_rows(rows):
         print("  ".join(cells).rstrip())
 
 
+def study_netlist(sizes, netlist, jobs, project_config=DEFAULT_OPAMP_CONFIG):
+    """Check a study's inputs and return the netlist's text and the block that the sizes describe.
+
+    Raises InputError or SizesError for a job count, configuration, netlist or sizes file that
+    the study can't use.
+    """
+    from gusla.blocks.opamp import Opamp
+    check_jobs(jobs)
+    project_cell(read_project(project_config, Path.cwd()), project_config)
+    text = read_netlist(netlist)
+    block = Opamp(sizes)
+    check_current(text, block, netlist)
+    return text, block
+
+
 def run_offset_budget(sizes, netlist, out, jobs, names=None):
     """Measure each transistor's offset sensitivity and share, print the budget and write it as CSV.
 
     Returns 0, 1 when a run fails, or 2 for bad input, as the command's exit status.
     """
-    from gusla.blocks.opamp import Opamp
     started = time.monotonic()
     try:
-        check_jobs(jobs)
-        project_cell(read_project(DEFAULT_OPAMP_CONFIG, Path.cwd()), DEFAULT_OPAMP_CONFIG)
-        text = read_netlist(netlist)
-        block = Opamp(sizes)
-        check_current(text, block, netlist)
+        text, block = study_netlist(sizes, netlist, jobs)
         coefficients = {kind: threshold_coefficient(kind) for kind in tech.MOS_DEVICES}
         print(f"offset-budget: {netlist} at {OFFSET_CORNER}, {STEP_MV:g} mV on each device's gates, {jobs} runs at a "
               f"time; kit A_VT " + ", ".join(f"{kind} {value:.2f} mV um" for kind, value in coefficients.items()),
@@ -834,15 +844,10 @@ def run_supply_paths(sizes, netlist, out, jobs, corners=None, project_config=DEF
 
     Returns 0, 1 when a run or the superposition check fails, or 2 for bad input.
     """
-    from gusla.blocks.opamp import Opamp
     started = time.monotonic()
     root = Path.cwd()
     try:
-        check_jobs(jobs)
-        project_cell(read_project(project_config, root), project_config)
-        text = read_netlist(netlist)
-        block = Opamp(sizes)
-        check_current(text, block, netlist)
+        text, block = study_netlist(sizes, netlist, jobs, project_config)
         known = limit_corners(project_config, root)
         corners = corners or known
         unknown = [corner for corner in corners if corner not in known]

@@ -10,9 +10,8 @@ from pathlib import Path
 
 from gusla.blocks.netlist import SizesError
 from gusla.blocks.wiring import GATE_ALLOWANCE_FF, GATE_NETS, NODES
-from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, FIGURE_LINE, InputError, Netlist, SensitivityError,
-                               check_current, check_jobs, collect, limit_corners, print_rows, project_cell,
-                               read_netlist, read_project, run_signoff, scratch_config)
+from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, FIGURE_LINE, InputError, Netlist, SensitivityError, collect,
+                               limit_corners, print_rows, read_project, run_signoff, scratch_config, study_netlist)
 
 # Run the benches of the rows that wiring moves, with the figures that each prints
 BENCH_FIGURES = {"loop": ("dc_gain_db", "gbw_mhz", "pm_deg"), "step": ("slew_rise_v_per_us", "slew_fall_v_per_us")}
@@ -264,15 +263,10 @@ def run_wiring_budget(sizes, netlist, out, jobs, project_config=DEFAULT_OPAMP_CO
     Returns 0, 1 when a run fails, the bare netlist misses a row, a committed budget lies above
     what the run supports or the committed budgets together miss a row, or 2 for bad input.
     """
-    from gusla.blocks.opamp import Opamp
     started = time.monotonic()
     root = Path.cwd()
     try:
-        check_jobs(jobs)
-        project_cell(read_project(project_config, root), project_config)
-        text = read_netlist(netlist)
-        block = Opamp(sizes)
-        check_current(text, block, netlist)
+        text, block = study_netlist(sizes, netlist, jobs, project_config)
         known = limit_corners(project_config, root)
         unknown = [corner for corner in CORNERS if corner not in known]
         if unknown:

@@ -1,10 +1,9 @@
 # Block connection check
 
-from pathlib import Path
-
 import klayout.db as kdb
 
 from gusla import tech
+from gusla.checks.connectivity import read_layout
 
 # Connect li1 up to met4, without poly and diffusion, so that each pin of a cell is a net of its own
 METALS = (tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4)
@@ -45,14 +44,7 @@ def metal_nets(layout, cell):
 
 def read_top(path):
     """Read a GDS and return its layout and its one top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path}: no such layout")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WiringError(f"{path}: can't read the layout: {error}") from None
+    layout = read_layout(path, WiringError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise WiringError(f"{path}: {len(tops)} top cells, expected one")

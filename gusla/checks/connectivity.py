@@ -66,19 +66,26 @@ def connect_plates(layout, cell):
     return extractor, capm, met3
 
 
+def read_layout(path, error=ConnectivityError):
+    """Read a GDS into a klayout.db layout, or raise the given error naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such layout")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as found:
+        raise error(f"{path}: can't read the layout: {found}") from None
+    return layout
+
+
 def extract_nets(gds, cell_name):
     """Return the nets of a cell from tap and poly to met2, as {net name: number of shapes}.
 
     A net without a metal label is named by KLayout ($1, $2 ...).
     """
     path = Path(gds)
-    if not path.is_file():
-        raise ConnectivityError(f"{path}: no such layout")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ConnectivityError(f"{path}: can't read the layout: {error}") from None
+    layout = read_layout(path)
     cell = layout.cell(cell_name)
     if cell is None:
         raise ConnectivityError(f"{path}: no cell named {cell_name}")
