@@ -230,22 +230,18 @@ class OpampLayout:
         self.floorplan()
         self.wire()
 
-    # Placement
-
-    def place(self, name, x, y, flip_x=False, flip_y=False, align="bottom"):
-        """Place an instance with the lower left corner, or the upper left where align is top, at x, y."""
+    def place(self, name, x, y, flip_x=False, flip_y=False):
+        """Place an instance with the lower left corner of its extent at x, y."""
         placed = Placed(self.instances[name], x, y, flip_x, flip_y)
-        if align == "top":
-            placed = Placed(self.instances[name], x, round(y - placed.height, 3), flip_x, flip_y)
         self.placed[name] = placed
         return placed
 
-    def row(self, entries, x, y, flip_y, align):
-        """Place a row of (name, gap before, flip_x) from x, every cell's bottom or top at y."""
+    def row(self, entries, x, y, flip_y):
+        """Place a row of (name, gap before, flip_x) from x, every cell's bottom at y."""
         placed = []
         for name, gap, flip_x in entries:
             x = round(x + gap, 3)
-            placed.append(self.place(name, x, y, flip_x, flip_y, align))
+            placed.append(self.place(name, x, y, flip_x, flip_y))
             x = placed[-1].extent.right
         return placed
 
@@ -274,50 +270,51 @@ class OpampLayout:
         bottom = tech.snap_up(max(self.tracks_b.values()) + CHANNEL_MARGIN)
         lower = self.row([("XM11", 0, False), ("XM12", NFET_GAP, False), ("XM17", NFET_GAP, False),
                           ("XM13", NFET_GAP, False), ("XMC3", NFET_GAP, False), ("XMC4", NFET_GAP, False),
-                          ("XMS2", NFET_GAP, False), ("XMS3", NFET_GAP, False)], EDGE, bottom, True, "bottom")
+                          ("XMS2", NFET_GAP, False), ("XMS3", NFET_GAP, False)], EDGE, bottom, True)
 
         # Place the VSS strap and the first NMOS row, drains and gates up
         strap = tech.snap_up(max(placed.extent.top for placed in lower) + STRAP_WIDTH / 2)
-        self.vss_strap = Box(EDGE, strap - STRAP_WIDTH / 2, first.extent.left - RESISTOR_MIM_GAP, strap + STRAP_WIDTH / 2)
+        self.vss_strap = Box(EDGE, strap - STRAP_WIDTH / 2, first.extent.left - MOS_MIM_GAP,
+                             strap + STRAP_WIDTH / 2)
         bottom = tech.snap_up(self.vss_strap.top + STRAP_WIDTH / 2)
+
         # Stand the mirror's output under the pair's output, so that both drop to G6 at one x
         pair = Placed(self.instances["XPAIR"], EDGE, 0).pin("D2")[1]
         load = Placed(self.instances["XLOAD"], 0, 0).pin("DOUT")[1]
         start = tech.snap((pair.left + pair.right) / 2 - (load.left + load.right) / 2)
-        upper_n = self.row([("XLOAD", 0, False), ("XM9", NFET_GAP, False)], start, bottom, False, "bottom")
+        upper_n = self.row([("XLOAD", 0, False), ("XM9", NFET_GAP, False)], start, bottom, False)
 
         # Stand M6 under M7, and MB1 under MB2 against the output gates' pads
         output = [("XM18", 0, False), ("XMB1", NFET_GAP, False), ("XM6", NFET_GAP, True)]
-        upper_n += self.row(output, self.lower_p_right - self.row_width(output), bottom, False, "bottom")
+        upper_n += self.row(output, self.lower_p_right - self.row_width(output), bottom, False)
 
         # Place channel A and the first PMOS row, drains and gates down
         self.tracks_a = self.channel(CHANNEL_A, max(placed.extent.top for placed in upper_n))
         bottom = tech.snap_up(max(self.tracks_a.values()) + CHANNEL_MARGIN)
-        lower_p = self.row(LOWER_PMOS, EDGE, bottom, True, "bottom")
+        lower_p = self.row(LOWER_PMOS, EDGE, bottom, True)
 
         # Place the VDD strap and the second PMOS row, drains and gates up, M5 over the pair's source
         top = max(placed.extent.top for placed in lower_p)
-        strap = tech.snap_up(top + PFET_GAP / 2)
-        self.vdd_strap = Box(EDGE, strap - STRAP_WIDTH / 2, 0, strap + STRAP_WIDTH / 2)
+        vdd_strap = tech.snap_up(top + PFET_GAP / 2)
         bottom = tech.snap_up(top + PFET_GAP)
-        upper_p = self.row([("XMC1", 0, False)], EDGE, bottom, False, "bottom")
-        upper_p += self.row([("XM5", PFET_GAP, False)], upper_p[-1].extent.right, bottom, True, "bottom")
+        upper_p = self.row([("XMC1", 0, False)], EDGE, bottom, False)
+        upper_p += self.row([("XM5", PFET_GAP, False)], upper_p[-1].extent.right, bottom, True)
         upper_p += self.row([("XM10", PFET_GAP, False), ("XMC2", PFET_GAP, False), ("XM14", PFET_GAP, False),
                              ("XM15", PFET_GAP, False), ("XM16", PFET_GAP, False)],
-                            upper_p[-1].extent.right, bottom, False, "bottom")
+                            upper_p[-1].extent.right, bottom, False)
 
         # Place channel C and the start-up pull-up's row, drains and gates down
         self.tracks_c = self.channel(CHANNEL_C, max(placed.extent.top for placed in upper_p))
         bottom = tech.snap_up(max(self.tracks_c.values()) + CHANNEL_MARGIN)
         top_row = self.row([(name, PFET_GAP if index else 0, False) for index, name in enumerate(ms1)],
-                           EDGE, bottom, True, "bottom")
+                           EDGE, bottom, True)
 
         # Close the block with the VDD rail and the edge risers' margin
         right = max(placed.extent.right for placed in self.placed.values()) + EDGE
         self.width = tech.snap_up(right)
         rail = tech.snap_up(max(placed.extent.top for placed in top_row))
         self.vdd_rail = Box(0, rail, self.width, rail + RAIL_WIDTH)
-        self.vdd_strap = Box(self.vdd_strap.left, self.vdd_strap.bottom, self.width, self.vdd_strap.top)
+        self.vdd_strap = Box(EDGE, vdd_strap - STRAP_WIDTH / 2, self.width, vdd_strap + STRAP_WIDTH / 2)
         self.height = self.vdd_rail.top
         self.check_spacing()
 
@@ -331,8 +328,6 @@ class OpampLayout:
                 if gap < need - 1e-9:
                     raise ValueError(f"{first.name} and {second.name} stand {gap:.3f} um apart: allowed at least "
                                      f"{need} um between a {cell_kind(first.cell)} and a {cell_kind(second.cell)}")
-
-    # Wiring helpers
 
     def pin_point(self, net, name, port, side=None, x=None, y=None):
         """Return a pin's metal and a point on it, after checking that the pin is on the net."""
@@ -403,13 +398,13 @@ class OpampLayout:
         px, end = self.tie(net, name, port, self.placed[name].pin("B", side)[1])
         route.via_stack(self.drawing, px, end, "met1", "met2")
 
-    def supply_ties(self, net, names, strap, side, source=True):
+    def supply_ties(self, net, names, strap, side):
         """Tie each cell's ring bar on a side, and its source where it is on the net, to a supply strap."""
         for name in names:
             placed = self.placed[name]
             bar = placed.pin("B", side)[1]
             self.tie(net, name, "B", strap, side, x=bar.left + 1.0)
-            if source and placed.net("S") == net:
+            if placed.net("S") == net:
                 _, box = placed.pin("S")
                 self.tie(net, name, "S", strap, x=(box.left + box.right) / 2)
 
@@ -418,8 +413,6 @@ class OpampLayout:
         for (net, y), xs in sorted(self.trunks.items()):
             if max(xs) - min(xs) > 1e-9:
                 route.path(self.drawing, "met2", [(min(xs), y), (max(xs), y)], TRACK_WIDTH)
-
-    # Wiring
 
     def wire(self):
         self.wire_supplies()
@@ -431,7 +424,7 @@ class OpampLayout:
 
     def wire_supplies(self):
         placed = self.placed
-        a, b, c = self.tracks_a, self.tracks_b, self.tracks_c
+        c = self.tracks_c
 
         # Draw the rails and straps
         for box in (self.vss_rail, self.vss_strap, self.vdd_strap, self.vdd_rail):
@@ -480,21 +473,21 @@ class OpampLayout:
         a = self.tracks_a
         pair = placed["XPAIR"]
 
-        # Tail node, straight up from the pair's source to M5's drain
+        # Join the tail node straight up from the pair's source to M5's drain
         self.join("TAIL", ("XPAIR", "S"), ("XM5", "D"), x=placed["XM5"].pin("D")[1].left + 3.0)
 
-        # Inputs, out to the left edge
+        # Run the inputs out to the left edge
         self.drop("INP", "XPAIR", "G2", a["INP"])
         self.drop("INN", "XPAIR", "G1", a["INN"])
         self.trunk("INP", a["INP"], 0)
         self.trunk("INN", a["INN"], 0)
 
-        # Mirror's diode node, straight down from the pair's drain, clear of its met2 drain bus
+        # Drop the mirror's diode node straight down from the pair's drain, clear of its met2 drain bus
         x = pair.pin("D2")[1].right + LOAD_CLEARANCE
         self.drop("LOAD", "XPAIR", "D1", a["LOAD"], x=x)
         self.drop("LOAD", "XLOAD", "DIN", a["LOAD"], x=x)
 
-        # First-stage output and M6's gate, the pair's and the mirror's outputs at one x
+        # Join the first stage's output to M6's gate, the pair's and the mirror's outputs at one x
         _, x, _ = self.pin_point("G6", "XPAIR", "D2")
         self.drop("G6", "XPAIR", "D2", a["G6"])
         self.drop("G6", "XLOAD", "DOUT", a["G6"], x=x)
@@ -507,13 +500,13 @@ class OpampLayout:
         self.drop("G6", "XM6", "G", a["G6"])
         self.drop("G6", "XRES", "RZ2", a["G6"])
 
-        # M7's gate, fed by M8 and the floating source
+        # Join M7's gate to M8 and the floating source
         self.drop("G7", "XM8", "D", a["G7"])
         self.drop("G7", "XMB1", "D", a["G7"])
         self.drop("G7", "XMB2", "S", a["G7"], x=placed["XMB2"].pin("S")[1].left + 0.3)
         self.drop("G7", "XM7", "G", a["G7"])
 
-        # Output, out to the right edge
+        # Run the output out to the right edge
         x = min(placed[name].pin("D")[1].right for name in ("XM6", "XM7")) - 1.0
         for name in ("XM6", "XM7"):
             self.drop("OUT", name, "D", a["OUT"], x=x)
@@ -525,7 +518,7 @@ class OpampLayout:
         placed = self.placed
         a, b, c = self.tracks_a, self.tracks_b, self.tracks_c
 
-        # Feed replica: PF from M16 to M8's gate and M18's drain
+        # Join the feed replica's diode M16 to M8's gate and M18's drain
         self.drop("PF", "XM8", "G", a["PF"])
         self.drop("PF", "XM18", "D", a["PF"])
         self.diode("PF", "XM16", c["PF"])
@@ -533,7 +526,7 @@ class OpampLayout:
         self.drop("PC", "XM18", "S", b["PC"], x=placed["XM18"].pin("S")[1].left + 0.3)
         self.drop("PC", "XM17", "D", b["PC"])
 
-        # Floating source references VB1 and VB2
+        # Join the floating source's references VB1 and VB2
         self.drop("VB1", "XMB1", "G", a["VB1"], jog=GATE_JOG)
         self.drop("VB1", "XM18", "G", a["VB1"])
         self.diode("VB1", "XM11", b["VB1"])
@@ -550,7 +543,7 @@ class OpampLayout:
         self.drop("N15", "XM14", "S", c["N15"], x=placed["XM14"].pin("S")[1].left + 0.3)
         self.diode("N15", "XM15", c["N15"])
 
-        # Bias core: NB, PB and RS
+        # Join the bias core's NB, PB and RS
         self.drop("NB", "XM9", "G", a["NB"])
         self.drop("NB", "XM17", "G", b["NB"])
         self.diode("NB", "XMC4", b["NB"])
@@ -570,7 +563,7 @@ class OpampLayout:
         self.drop("RS", "XMC2", "S", b["RS"], x=placed["XMC2"].pin("S")[1].left + 1.0)
         self.jumper("RS", "XMC2", "S", "bottom")
 
-        # Start-up: the pull-up's chain, and SU to the sense and injector
+        # Chain the pull-up's pieces, and join SU to the sense and the injector
         ms1 = sorted(name for name in placed if name.startswith("XMS1"))
         for lower, upper in zip(ms1, ms1[1:]):
             self.chain(lower, upper)
