@@ -107,11 +107,12 @@ def build(arguments):
     from gusla.blocks.opamp import write_layout, write_netlist
     try:
         netlist = write_netlist(arguments.sizes, Path(arguments.build) / "spice" / "opamp.spice")
-        layout = write_layout(arguments.sizes, Path(arguments.build) / "gds" / "opamp.gds")
+        layout, lef = write_layout(arguments.sizes, Path(arguments.build) / "gds" / "opamp.gds",
+                                   Path(arguments.build) / "lef" / "opamp.lef")
     except (SizesError, ValueError) as error:
         print(f"gusla build: ERROR: {error}", file=sys.stderr)
         return 1
-    print(f"opamp: {netlist} and {layout} from {arguments.sizes}", flush=True)
+    print(f"opamp: {netlist}, {layout} and {lef} from {arguments.sizes}", flush=True)
 
     # Write the configuration that signoff runs
     config = Path(arguments.config)

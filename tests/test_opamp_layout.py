@@ -275,3 +275,46 @@ def test_patched_copy_builds_and_lvs_matches_its_netlist(tmp_path, patch, verdic
     lvs = re.search(r"^(PASS|FAIL)\s+lvs\b.*$", run.stdout, re.M)
     assert lvs, run.stdout + run.stderr
     assert lvs.group(1) == verdict
+
+
+def lef_rectangles(text):
+    """Return the pin and obstruction rectangles of a LEF macro by layer, in database units."""
+    pins, obstructions = {}, {}
+    target, layer = None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            target = pins.setdefault(words[1], {})
+        elif words[0] == "OBS":
+            target = obstructions
+        elif words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            left, bottom, right, top = (round(float(value) * 1000) for value in words[1:5])
+            target.setdefault(layer, kdb.Region()).insert(kdb.Box(left, bottom, right, top))
+    return pins, obstructions
+
+
+def test_lef_outlines_the_block_pins_its_ports_and_covers_all_its_metal(drawn):
+    layout, path = drawn
+    text = layout.lef()
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    assert (float(size.group(1)), float(size.group(2))) == (layout.width, layout.height)
+    pins, obstructions = lef_rectangles(text)
+    assert list(pins) == list(Opamp.ports)
+    assert re.search(r"PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;", text)
+    assert re.search(r"PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;", text)
+
+    # Compare the pins and obstructions of each metal with the block's metal, flattened
+    gds, top = read_top(path)
+    names = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2", tech.MET3: "met3", tech.MET4: "met4"}
+    for layer, name in names.items():
+        metal = kdb.Region(top.begin_shapes_rec(gds.find_layer(*layer))).merged()
+        covered = obstructions.get(name, kdb.Region()).dup()
+        for rectangles in pins.values():
+            covered += rectangles.get(name, kdb.Region())
+        print(f"{name}: {metal.area() / 1e6:.1f} um2 of metal, {(metal - covered).area()} dbu2 uncovered")
+        assert (metal - covered).is_empty()
+        assert (covered - metal).is_empty()

@@ -6,7 +6,7 @@ from pathlib import Path
 from gusla import route, tech
 from gusla.blocks.cgm_bias import CgmBias
 from gusla.blocks.netlist import Block, Instance, SizesError, device, mos_cells, read_sizes, value
-from gusla.blocks.placement import Placed, block_gds, flatten
+from gusla.blocks.placement import Placed, block_gds, block_lef, flatten
 from gusla.checks.netlist import check_text
 from gusla.primitives.diffpair import DiffPair
 from gusla.primitives.mim import MimArray
@@ -56,17 +56,23 @@ class Opamp(Block):
         self.path = Path(path)
         data = read_sizes(self.path)
         cells = mos_cells(data, self.path)
+
+        # Build each section's cell, naming the section in a refusal
+        part = "pair"
         try:
             pair = data["pair"]
             self.pair = DiffPair(value(data, path, "pair", "type"), value(data, path, "pair", "w"),
                                  value(data, path, "pair", "l"), value(data, path, "pair", "fingers"),
                                  pair.get("dummies", 1))
+            part = "mirror"
             load = data["mirror"]
             self.load = Mirror(value(data, path, "mirror", "type"), value(data, path, "mirror", "w"),
                                value(data, path, "mirror", "l"), tuple(value(data, path, "mirror", "ratio")),
                                load.get("dummies", 1))
+            part = "miller"
             self.miller = miller_half(value(data, path, "miller", "w"), value(data, path, "miller", "l"),
                                       value(data, path, "miller", "rows"), value(data, path, "miller", "columns"))
+            part = "resistors"
             self.resistors = ResistorArray(
                 value(data, path, "resistors", "w"), value(data, path, "resistors", "l"),
                 (("RZ", value(data, path, "resistors", "rz_units")),
@@ -75,7 +81,7 @@ class Opamp(Block):
         except ValueError as error:
             if isinstance(error, SizesError):
                 raise
-            raise SizesError(f"{path}: {error}") from None
+            raise SizesError(f"{path}: [{part}] {error}") from None
         names = ("M5", "M6", "M7", "MB1", "MB2", "M8", "M9", "M10", "M11", "M12", "M13", "M14", "M15", "M16",
                  "M17", "M18")
         self.parts = {name: device(cells, self.path, name) for name in names}
@@ -123,12 +129,15 @@ class Opamp(Block):
         return self.spice(header)
 
 
-def write_layout(sizes=SIZES, out="build/gds/opamp.gds"):
-    """Write the op-amp's layout from the same description as its netlist, and return its path."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_bytes(OpampLayout(Opamp(sizes)).gds())
-    return out
+def write_layout(sizes=SIZES, out="build/gds/opamp.gds", lef="build/lef/opamp.lef"):
+    """Write the op-amp's layout and its LEF from the same description as its netlist, and return their paths."""
+    layout = OpampLayout(Opamp(sizes))
+    paths = []
+    for path, content in ((Path(out), layout.gds()), (Path(lef), layout.lef().encode())):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(content)
+        paths.append(path)
+    return paths
 
 
 def write_netlist(sizes=SIZES, out="build/spice/opamp.spice"):
@@ -479,8 +488,8 @@ class OpampLayout:
         # Run the inputs out to the left edge
         self.drop("INP", "XPAIR", "G2", a["INP"])
         self.drop("INN", "XPAIR", "G1", a["INN"])
-        self.trunk("INP", a["INP"], 0)
-        self.trunk("INN", a["INN"], 0)
+        self.trunk("INP", a["INP"], TRACK_WIDTH / 2)
+        self.trunk("INN", a["INN"], TRACK_WIDTH / 2)
 
         # Drop the mirror's diode node straight down from the pair's drain, clear of its met2 drain bus
         x = pair.pin("D2")[1].right + LOAD_CLEARANCE
@@ -512,7 +521,7 @@ class OpampLayout:
             self.drop("OUT", name, "D", a["OUT"], x=x)
         for name in ("XCC1", "XCC2"):
             self.drop("OUT", name, "C_BOTTOM", a["OUT"])
-        self.trunk("OUT", a["OUT"], self.width)
+        self.trunk("OUT", a["OUT"], self.width - TRACK_WIDTH / 2)
 
     def wire_bias(self):
         placed = self.placed
@@ -624,6 +633,15 @@ class OpampLayout:
     def gds(self):
         """Return the GDS bytes of the block."""
         return block_gds(self.opamp.name, list(self.placed.values()), self.drawing)
+
+    def lef(self):
+        """Return the block's LEF abstract: its outline, its pins, and all other metal as obstructions.
+
+        The obstructions are the block's metal on li1 to met4, cells and wiring together, less the
+        pin rectangles, cut into rectangles.
+        """
+        return block_lef(self.opamp.name, self.opamp.ports, Box(0, 0, self.width, self.height), self.drawing.pins,
+                         self.gds(), {"VDD": "POWER", "VSS": "GROUND"})
 
 
 # Run the risers between channels where no pin's stack stands in their way
