@@ -202,6 +202,15 @@ and the pair's zero in the right half plane.
 limit of the specification, and names each miss. It also builds each sized
 primitive once, so that a size the library does not allow fails here.
 
+Before it sizes anything, ``gusla size`` reads both limits files and refuses a
+garbled one. It exits with 1, writes nothing and leaves an old sizes file as it
+was. The message names the file, the row or corner, and the key, for example
+``row gbw: min = 'x' is not a finite number``. It refuses a bound that is not a
+finite number, a binding row with neither min nor max, a row without a name or
+figure, a row named twice, a corner whose vdd or temp is not a number or whose
+process, res or cap is not a kit corner, and a file without ``[[corner]]``
+entries. An integer bound reads as the same float.
+
 Predicted figures
 -----------------
 

@@ -111,7 +111,7 @@ def test_read_corners_and_limits(tmp_path):
         opamp.read_corners(garbled)
     lacking = tmp_path / "lacking.toml"
     lacking.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\n")
-    with pytest.raises(SizingError, match="lacking.toml: a corner lacks temp"):
+    with pytest.raises(SizingError, match="lacking.toml: corner tt has no temp"):
         opamp.read_corners(lacking)
     with pytest.raises(SizingError, match="lacking.toml: no binding row"):
         opamp.read_limits(lacking)
@@ -332,3 +332,120 @@ def test_command_line_fails_on_a_missing_limits_file(tmp_path, capsys):
     assert status == 1
     assert "absent.toml: can't read the limits" in capsys.readouterr().err
     assert not (tmp_path / "sizes.toml").exists()
+
+
+# Garble one thing in a copy of a locked limits file, with the message that it must give
+GARBLED = [
+    ("opamp.limits.toml", 'figure = "loop.gbw_mhz"\nmin = 5\n', 'figure = "loop.gbw_mhz"\nmin = "x"\n',
+     "row gbw: min = 'x' is not a finite number"),
+    ("opamp.limits.toml", 'figure = "loop.pm_deg"\nmin = 60\n', 'figure = "loop.pm_deg"\n',
+     "binding row phase_margin has neither min nor max"),
+    ("opamp.limits.toml", 'figure = "step.slew_fall_v_per_us"\nmin = 5\n',
+     'figure = "step.slew_fall_v_per_us"\nmin = true\n', "row slew_fall: min = True is not a finite number"),
+    ("opamp.limits.toml", 'max = 80\n', 'max = [80]\n', "row supply_current: max = [80] is not a finite number"),
+    ("opamp.limits.toml", 'min = 75\n', 'min = nan\n', "row dc_gain: min = nan is not a finite number"),
+    ("opamp.limits.toml", 'figure = "supply.idd_ua"\n', '', "row supply_current has no figure"),
+    ("opamp.limits.toml", 'name = "gbw_ceiling"\n', '', "[[spec]] entry 3 has no name"),
+    ("opamp.limits.toml", 'name = "gbw_ceiling"\n', 'name = "gbw"\n', "row gbw appears twice"),
+    ("opamp.limits.toml", 'figure = "loop.gbw_mhz"\nmin = 5\n', 'figure = "loop.gbw_mhz"\nmax = 20\n',
+     "row gbw has no min, which the sizing reads"),
+    ("opamp.limits.toml", 'unit = "nV/rtHz"\nstretch = true\n', 'unit = "nV/rtHz"\nstretch = "yes"\n',
+     "row noise: stretch = 'yes' is neither true nor false"),
+    ("opamp.limits.toml", 'name = "tt_hot"\nprocess = "tt"\n', 'name = "tt_hot"\nprocess = 5\n',
+     "corner tt_hot: process = 5 is not one of tt, ss, ff, sf, fs"),
+    ("opamp.limits.toml", 'temp = -40\nres = "low"\n', 'temp = -40\nres = "medium"\n',
+     "corner ff_cold: res = 'medium' is not one of nom, high, low"),
+    ("opamp.limits.toml", 'name = "tt_cold"\nprocess = "tt"\nvdd = 3.3\ntemp = -40\n',
+     'name = "tt_cold"\nprocess = "tt"\nvdd = 3.3\n', "corner tt_cold has no temp"),
+    ("opamp.limits.toml", 'name = "tt_cold"\n', '', "[[corner]] entry 2 has no name"),
+    ("opamp.limits.toml", '[[corner]]', '[[corners]]', "no [[corner]] entries"),
+    ("opamp_crossings.limits.toml", 'name = "ss_cold_3v0"\nprocess = "ss"\nvdd = 3.0\n',
+     'name = "ss_cold_3v0"\nprocess = "ss"\nvdd = "3.0"\n',
+     "corner ss_cold_3v0: vdd = '3.0' is not a finite number"),
+    ("opamp_crossings.limits.toml", 'name = "ff_hot_3v0"\nprocess = "ff"\nvdd = 3.0\ntemp = 125\nres = "low"\n'
+     'cap = "low"\n', 'name = "ff_hot_3v0"\nprocess = "ff"\nvdd = 3.0\ntemp = 125\nres = "low"\n'
+     'cap = ["low"]\n', "corner ff_hot_3v0: cap = ['low'] is not one of nom, high, low"),
+    ("opamp_crossings.limits.toml", 'figure = "loop.pm_deg"\nmin = 60\n', 'figure = "loop.pm_deg"\nmin = "60"\n',
+     "row phase_margin: min = '60' is not a finite number"),
+]
+
+
+def limits_copies(folder, edits):
+    """Copy both locked limits files into a folder, replacing every occurrence of each edit's text."""
+    paths = {}
+    for name in ("opamp.limits.toml", "opamp_crossings.limits.toml"):
+        text = (ROOT / "signoff" / name).read_text()
+        for file, old, new in edits:
+            if file == name:
+                assert old in text, f"{old!r} is not in {name}"
+                text = text.replace(old, new)
+        paths[name] = folder / name
+        paths[name].write_text(text)
+    return paths["opamp.limits.toml"], paths["opamp_crossings.limits.toml"]
+
+
+@pytest.mark.parametrize("file, old, new, message", GARBLED, ids=[case[3] for case in GARBLED])
+def test_command_line_refuses_a_garbled_limits_file(tmp_path, capsys, file, old, new, message):
+    from gusla.cli import main
+    limits, crossings = limits_copies(tmp_path, [(file, old, new)])
+    garbled = limits if file == "opamp.limits.toml" else crossings
+    out = tmp_path / "sizes.toml"
+    arguments = ["size", "--limits", str(limits), "--crossings", str(crossings), "--out", str(out)]
+
+    # Refuse with no sizes file before
+    print(f"running gusla size on {file} with {message}")
+    assert main(arguments) == 1
+    err = capsys.readouterr().err
+    print(err, end="")
+    assert f"gusla size: ERROR: {garbled}: {message}" in err
+    assert not out.exists()
+
+    # Refuse again over an old sizes file and keep its bytes
+    out.write_bytes(b"# old sizes\n")
+    assert main(arguments) == 1
+    assert f"gusla size: ERROR: {garbled}: {message}" in capsys.readouterr().err
+    assert out.read_bytes() == b"# old sizes\n"
+
+
+def test_read_refuses_garbled_tables(tmp_path):
+    cases = [
+        ('kind = "analog"\ncorner = "tt"\n', opamp.read_corners, "[[corner]] is not a list of tables"),
+        ('kind = "analog"\nspec = [1, 2]\n', opamp.read_limits, "[[spec]] is not a list of tables"),
+        ("[[spec]\nname = 'gbw'\n", opamp.read_limits, "not TOML"),
+        ('[[spec]]\nname = 5\nfigure = "loop.gbw_mhz"\nmin = 5\n', opamp.read_limits,
+         "[[spec]] entry 1: name = 5 is not a string"),
+    ]
+    for number, (text, reader, message) in enumerate(cases):
+        path = tmp_path / f"case{number}.toml"
+        path.write_text(text)
+        print(f"{reader.__name__} on {text!r}")
+        with pytest.raises(SizingError) as raised:
+            reader(path)
+        assert str(raised.value).startswith(f"{path}: {message}")
+
+    # Refuse a file that is not UTF-8 text
+    binary = tmp_path / "binary.toml"
+    binary.write_bytes(b"\xff\xfe[[spec]]\n")
+    with pytest.raises(SizingError, match="binary.toml: not TOML"):
+        opamp.read_limits(binary)
+
+
+def test_integer_and_float_values_still_size(tmp_path, capsys):
+    from gusla.cli import main
+
+    # Give an integer where the locked files have a float, and a float where they have an integer
+    edits = [
+        ("opamp.limits.toml", 'figure = "swing.low_margin_v"\nmax = 0.3\n', 'figure = "swing.low_margin_v"\nmax = 1\n'),
+        ("opamp.limits.toml", 'figure = "loop.gbw_mhz"\nmin = 5\n', 'figure = "loop.gbw_mhz"\nmin = 5.0\n'),
+        ("opamp_crossings.limits.toml", 'name = "ss_cold_3v0"\nprocess = "ss"\nvdd = 3.0\n',
+         'name = "ss_cold_3v0"\nprocess = "ss"\nvdd = 3\n'),
+    ]
+    limits, crossings = limits_copies(tmp_path, edits)
+    out = tmp_path / "sizes.toml"
+    print("running gusla size with max = 1 for swing_low, min = 5.0 for gbw and vdd = 3 at ss_cold_3v0")
+    assert main(["size", "--limits", str(limits), "--crossings", str(crossings), "--out", str(out)]) == 0
+    capsys.readouterr()
+
+    # Compare everything below the header, which names the limits file
+    committed = (ROOT / "gusla" / "blocks" / "opamp_sizes.toml").read_text()
+    assert out.read_text().split("\n", 4)[4] == committed.split("\n", 4)[4]

@@ -16,6 +16,10 @@ from gusla.sizing.offset import Group, budget, coefficient
 LIMITS = Path("signoff/opamp.limits.toml")
 CROSSINGS = Path("signoff/opamp_crossings.limits.toml")
 
+# Name the binding rows that a limits file must hold, and the bounds that the sizing reads
+BINDING_ROWS = ("dc_gain", "gbw", "gbw_ceiling", "phase_margin", "slew_rise", "slew_fall", "supply_current")
+SIZING_BOUNDS = (("gbw", "min"), ("gbw_ceiling", "max"), ("slew_rise", "min"), ("slew_fall", "min"))
+
 # Drive the benches' load
 LOAD = 5e-12
 
@@ -131,39 +135,95 @@ class Corner:
     crossing: bool = False
 
 
-def read_corners(path, crossing=False):
-    """Read the corners of a limits file."""
+def read_toml(path):
+    """Read a limits file, or raise SizingError naming it."""
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise SizingError(f"{path}: can't read the limits ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SizingError(f"{path}: not TOML (not UTF-8 text)") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not TOML ({error})") from None
+
+
+def entries(path, data, key):
+    """Return an array of tables of a limits file, empty if it is absent."""
+    found = data.get(key, [])
+    if not isinstance(found, list) or not all(isinstance(entry, dict) for entry in found):
+        raise SizingError(f"{path}: [[{key}]] is not a list of tables")
+    return found
+
+
+def is_number(value):
+    """Tell whether a TOML value is a finite integer or float."""
+    # Refuse booleans, which Python counts as integers
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def required_text(path, where, entry, key):
+    """Return a key's text, or raise SizingError if it is missing, empty or not a string."""
+    if key not in entry or entry[key] == "":
+        raise SizingError(f"{path}: {where} has no {key}")
+    if not isinstance(entry[key], str):
+        raise SizingError(f"{path}: {where}: {key} = {entry[key]!r} is not a string")
+    return entry[key]
+
+
+def read_corners(path, crossing=False):
+    """Read the corners of a limits file, refusing a missing or garbled value."""
+    choices = {"process": kit.PROCESSES, "res": kit.PASSIVE_CORNERS, "cap": kit.PASSIVE_CORNERS}
     corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                                  temp=float(entry["temp"]), res=entry.get("res", "nom"),
-                                  cap=entry.get("cap", "nom"), crossing=crossing))
-        except KeyError as error:
-            raise SizingError(f"{path}: a corner lacks {error.args[0]}") from None
+    for number, entry in enumerate(entries(path, read_toml(path), "corner"), start=1):
+        name = required_text(path, f"[[corner]] entry {number}", entry, "name")
+        for key in ("process", "vdd", "temp"):
+            if key not in entry:
+                raise SizingError(f"{path}: corner {name} has no {key}")
+        for key in ("vdd", "temp"):
+            if not is_number(entry[key]):
+                raise SizingError(f"{path}: corner {name}: {key} = {entry[key]!r} is not a finite number")
+        for key, allowed in choices.items():
+            if key in entry and entry[key] not in allowed:
+                raise SizingError(f"{path}: corner {name}: {key} = {entry[key]!r} is not one of "
+                                  f"{', '.join(allowed)}")
+        corners.append(Corner(name=name, process=entry["process"], vdd=float(entry["vdd"]),
+                              temp=float(entry["temp"]), res=entry.get("res", "nom"),
+                              cap=entry.get("cap", "nom"), crossing=crossing))
     if not corners:
         raise SizingError(f"{path}: no [[corner]] entries")
     return corners
 
 
 def read_limits(path):
-    """Read the binding rows of a limits file as {row: (min, max)}."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: can't read the limits ({error.strerror})") from None
-    rows = {entry["name"]: (entry.get("min"), entry.get("max"))
-            for entry in data.get("spec", []) if not entry.get("stretch")}
-    wanted = ("dc_gain", "gbw", "gbw_ceiling", "phase_margin", "slew_rise", "slew_fall", "supply_current")
-    missing = [name for name in wanted if name not in rows]
+    """Read the binding rows of a limits file as {row: (min, max)}, refusing a garbled row."""
+    rows = {}
+    seen = set()
+    for number, entry in enumerate(entries(path, read_toml(path), "spec"), start=1):
+        name = required_text(path, f"[[spec]] entry {number}", entry, "name")
+        required_text(path, f"row {name}", entry, "figure")
+        if name in seen:
+            raise SizingError(f"{path}: row {name} appears twice")
+        seen.add(name)
+        for key in ("min", "max"):
+            if key in entry and not is_number(entry[key]):
+                raise SizingError(f"{path}: row {name}: {key} = {entry[key]!r} is not a finite number")
+        stretch = entry.get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise SizingError(f"{path}: row {name}: stretch = {stretch!r} is neither true nor false")
+        if stretch:
+            continue
+        if "min" not in entry and "max" not in entry:
+            raise SizingError(f"{path}: binding row {name} has neither min nor max")
+        rows[name] = (entry.get("min"), entry.get("max"))
+    missing = [name for name in BINDING_ROWS if name not in rows]
     if missing:
         raise SizingError(f"{path}: no binding row {', '.join(missing)}")
+
+    # Require the bounds that the sizing reads itself
+    for name, key in SIZING_BOUNDS:
+        low, high = rows[name]
+        if (low if key == "min" else high) is None:
+            raise SizingError(f"{path}: row {name} has no {key}, which the sizing reads")
     return rows
 
 
@@ -563,6 +623,9 @@ def size(limits_path=LIMITS, crossings_path=CROSSINGS, log=print):
     corners = [corner for number, corner in enumerate(corners)
                if corner.name not in {earlier.name for earlier in corners[:number]}]
     limits = read_limits(limits_path)
+
+    # Refuse a garbled row of the crossings too, though the sizing judges them by the specification's rows
+    read_limits(crossings_path)
     typical = next((corner for corner in corners if corner.name == "tt"), None)
     if typical is None:
         raise SizingError(f"{limits_path}: no corner named tt")
