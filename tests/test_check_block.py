@@ -1,5 +1,6 @@
 # Guard ring and dummy check of a block
 
+import re
 import shutil
 import subprocess
 import sys
@@ -21,11 +22,13 @@ GAP = 2000
 
 # Give the block faults of the op-amp's sign-off, each with the finding text that names its instance
 BLOCK_FAULTS = [
-    ("delete_guard_ring", "pair",
-     "opamp/XPAIR pfet_pair_w8p75_l4_f4_d1: (3.760, 6.435): pfet gate not enclosed by a closed ntap ring"),
-    ("delete_end_dummy", "mirror",
-     "opamp/XLOAD nfet_mirror_w0p6_l3_r1to1_d1: (6.025, 2.210): mirror row's left end gate is not a dummy"),
+    ("delete_guard_ring", "pair", "opamp/XPAIR: pfet gate not enclosed by a closed ntap ring"),
+    ("delete_end_dummy", "mirror", "opamp/XLOAD: mirror row's left end gate is not a dummy"),
 ]
+
+# Read the place and text of a block's finding and of a flat cell's
+BLOCK_FINDING = re.compile(r"^(?P<text>.*), in \S+: \((?P<x>\S+), (?P<y>\S+)\)$")
+CELL_FINDING = re.compile(r"^.*?: \S+: \((?P<x>\S+), (?P<y>\S+)\): (?P<text>.*)$")
 
 
 def placed_instances(block):
@@ -153,15 +156,16 @@ def test_ring_deletion_on_the_pair_names_xpair(block_gds, opamp, tmp_path, capsy
     status, out, _ = check(capsys, path)
     assert status == 1
     lines = findings(out)
-    assert lines and all(line.startswith(f"{path}: opamp/XPAIR {opamp.pair.name}: (") for line in lines)
-    assert all(line.endswith("pfet gate not enclosed by a closed ntap ring") for line in lines)
+    assert lines and all(line.startswith(f"{path}: opamp/XPAIR: pfet gate not enclosed by a closed ntap ring, "
+                                         f"in {opamp.pair.name}: (") for line in lines)
 
 
 def test_block_findings_match_the_flat_cell(block_gds, opamp, tmp_path, capsys):
     print("deleting the pair's ring in the block and in its own flat GDS, and comparing the findings")
     block = damage("delete_guard_ring", copy_block(block_gds, tmp_path / "source"), tmp_path, "--part", "pair")
     _, out, _ = check(capsys, block)
-    in_block = within(findings(out), f"{block}: opamp/XPAIR {opamp.pair.name}: ")
+    in_block = [BLOCK_FINDING.match(line).group("x", "y", "text")
+                for line in within(findings(out), f"{block}: opamp/XPAIR: ")]
 
     # Damage the pair drawn alone, whose findings lie in the same cell coordinates
     flat = tmp_path / "flat" / f"{opamp.pair.name}.gds"
@@ -169,7 +173,8 @@ def test_block_findings_match_the_flat_cell(block_gds, opamp, tmp_path, capsys):
     flat.write_bytes(opamp.pair.gds())
     assert load_fault("delete_guard_ring").main([str(flat)]) == 0
     _, out, _ = check(capsys, flat)
-    alone = within(findings(out), f"{flat}: {opamp.pair.name}: ")
+    alone = [CELL_FINDING.match(line).group("x", "y", "text") for line in findings(out)
+             if line.startswith(f"{flat}: {opamp.pair.name}: ")]
     print(f"{len(in_block)} findings in the block, {len(alone)} in the flat cell")
     assert in_block == alone and len(alone) > 1
 
@@ -182,8 +187,8 @@ def test_dummy_deletion_on_the_mirror_names_xload(block_gds, opamp, tmp_path, ca
     status, out, _ = check(capsys, path)
     assert status == 1
     lines = findings(out)
-    assert len(lines) == 1 and lines[0].startswith(f"{path}: opamp/XLOAD {opamp.load.name}: (")
-    assert lines[0].endswith(f"mirror row's {end} end gate is not a dummy")
+    assert len(lines) == 1 and lines[0].startswith(f"{path}: opamp/XLOAD: mirror row's {end} end gate is not a "
+                                                   f"dummy, in {opamp.load.name}: (")
 
 
 def test_ring_gap_in_a_shared_cell_names_both_instances(block_gds, shared, tmp_path, capsys):
@@ -193,8 +198,8 @@ def test_ring_gap_in_a_shared_cell_names_both_instances(block_gds, shared, tmp_p
     status, out, _ = check(capsys, path)
     assert status == 1
     lines = findings(out)
-    assert len(lines) == 1 and lines[0].startswith(f"{path}: {users(names)} {cell.name}: (")
-    assert lines[0].endswith("pfet gate not enclosed by a closed ntap ring")
+    assert len(lines) == 1 and lines[0].startswith(f"{path}: {users(names)}: pfet gate not enclosed by a closed "
+                                                   f"ntap ring, in {cell.name}: (")
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])

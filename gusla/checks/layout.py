@@ -3,7 +3,7 @@
 import re
 import sys
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -408,7 +408,8 @@ def check_block(layout, top, path):
         except CheckError as error:
             errors.append(f"{path}: {users} {error}")
             continue
-        findings += [replace(finding, cell=f"{users} {name}").line(path) for finding in found]
+        findings += [f"{path}: {users}: {finding.text}, in {name}: ({finding.x:.3f}, {finding.y:.3f})"
+                     for finding in found]
         if not found:
             passed.append(f"{path}: {users} {name}: pass, {account}")
 
