@@ -9,7 +9,7 @@ from functools import partial
 from pathlib import Path
 
 from gusla.blocks.netlist import SizesError
-from gusla.blocks.wiring import GATE_ALLOWANCE_FF, GATE_NETS, NODES
+from gusla.blocks.wiring import NODES
 from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, FIGURE_LINE, InputError, Netlist, SensitivityError, collect,
                                limit_corners, print_rows, read_project, run_signoff, scratch_config, study_netlist)
 
@@ -210,28 +210,14 @@ def supported(meets):
     return found
 
 
-def proposed_budgets(capacities, nodes=NODES, gate_nets=GATE_NETS, gate_allowance=GATE_ALLOWANCE_FF):
-    """Return {net: fF} of each node's supported capacitance, capped at the sizing's allowance.
-
-    The gate nodes share one allowance: each gets up to an equal part of it first, and the
-    rest goes to those that support more.
-    """
+def proposed_budgets(capacities, nodes=NODES):
+    """Return {net: fF} of each node's supported capacitance, capped at the sizing's allowance."""
     budgets = {}
     for node in nodes:
         capacity = capacities[node.net]
-        if node.allowance_ff is not None and node.net not in gate_nets:
+        if node.allowance_ff is not None:
             capacity = min(capacity, node.allowance_ff)
         budgets[node.net] = capacity
-
-    # Share the gate allowance, an equal part each first
-    part = gate_allowance / len(gate_nets)
-    shares = {net: min(capacities[net], part) for net in gate_nets}
-    rest = gate_allowance - sum(shares.values())
-    for net in sorted(gate_nets, key=lambda net: capacities[net], reverse=True):
-        extra = min(rest, capacities[net] - shares[net])
-        shares[net] += extra
-        rest -= extra
-    budgets.update(shares)
     return budgets
 
 
@@ -328,8 +314,7 @@ def run_wiring_budget(sizes, netlist, out, jobs, project_config=DEFAULT_OPAMP_CO
 
     # Print the budgets beside the allowances and the committed ones
     budgets = proposed_budgets(capacities, NODES)
-    print(f"\nBudgets: the largest added capacitance that meets every row, capped at the sizing's allowance; "
-          f"{' and '.join(GATE_NETS)} share {GATE_ALLOWANCE_FF:g} fF")
+    print("\nBudgets: the largest added capacitance that meets every row, capped at the sizing's allowance")
     summary = [("node", "title", "meets up to fF", "allowance fF", "budget fF", "committed fF")]
     for node in NODES:
         allowance = "none" if node.allowance_ff is None else f"{node.allowance_ff:g}"

@@ -107,9 +107,9 @@ def test_top_cell_holds_one_instance_of_each_netlist_call(drawn):
     # Count by hand the pair, the resistor array, Cc's two halves, the shared M10 and MC1, and MS1's pieces
     assert placed[opamp.pair.name] == 1
     assert placed[opamp.resistors.name] == 1
-    assert placed["mim_w11p03_l11p03_2x1_c2"] == 2
-    assert placed["pfet_w4p3_l2_f1"] == 2
-    assert placed["pfet_w0p42_l20_f1"] == 5
+    assert placed[opamp.miller.name] == 2
+    assert opamp.parts["M10"].name == opamp.bias.parts["MC1"].name and placed[opamp.parts["M10"].name] == 2
+    assert placed[opamp.bias.parts["MS1"].name] == 5
 
     # Count 21 instances of the op-amp's own and 11 of the bias generator's, MS1 as five pieces
     assert sum(placed.values()) == 21 + 11

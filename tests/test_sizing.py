@@ -22,7 +22,7 @@ def fake_prediction(name, **figures):
                    miller=1e-12, nulling=15e3, bias=90e3, gbw=7.5e6, gbw_bench=7.5e6, slew=8e6,
                    supply_current=35e-6, phase_margin=70.0, unity_frequency=7e6, gain_db=85.0,
                    second_pole=12e6, zero=12e6, resistor_pole=80e6, mirror_pole=100e6, pair_zero=90e6,
-                   tail_headroom=0.4,
+                   gate7_pole=60e6, tail_headroom=0.4,
                    tail_vdsat=0.2, output_vdsat=(0.1, 0.1), startup_current=0.3e-6)
     typical.update(figures)
     return opamp.Prediction(corner=Corner(name, "tt", 3.3, 27), **typical)
@@ -78,7 +78,8 @@ def two_pole_by_hand(gain, first, second):
 
 def test_margin_of_a_two_pole_loop_by_hand():
     far = 1e15
-    parts = {"gain": 1e4, "first": 100.0, "second": 10e6, "fourth": far, "zero": far, "mirror": far, "pair": far}
+    parts = {"gain": 1e4, "first": 100.0, "second": 10e6, "fourth": far, "zero": far, "mirror": far, "pair": far,
+             "gate7": far, "gate7_zero": far}
     for second in (10e6, 1e6):
         unity, expected = two_pole_by_hand(1e4, 100.0, second)
         found_unity, found_margin = opamp.margin({**parts, "second": second})
@@ -91,6 +92,17 @@ def test_margin_of_a_two_pole_loop_by_hand():
     plain = opamp.margin(parts)[1]
     assert opamp.margin({**parts, "zero": 2e6})[1] < plain - 20
     assert opamp.margin({**parts, "zero": -2e6})[1] > plain + 4
+
+    # Take the phase of M7's gate pole less its zero, where Gm2 is whole again, as worked by hand
+    unity, _ = opamp.margin(parts)
+    pole, zero = 3 * unity, 6 * unity
+    found_unity, found_margin = opamp.margin({**parts, "gate7": pole, "gate7_zero": zero})
+    lags = (100.0, 10e6, pole)
+    expected = 180 - math.degrees(sum(math.atan(found_unity / lag) for lag in lags) - math.atan(found_unity / zero))
+    print(f"M7's gate pole at 3 times the unity-gain frequency: {found_margin:.3f} deg against {expected:.3f}, "
+          f"{plain - found_margin:.2f} deg less than without it")
+    assert found_margin == pytest.approx(expected, abs=0.05)
+    assert 5 < plain - found_margin < 12
 
 
 def test_read_corners_and_limits(tmp_path):
@@ -186,8 +198,19 @@ def test_prediction_at_tt_by_hand(sized):
     # Expect the bench's GBW figure, |L| times f at 100 kHz, near gm1/(2 pi Cc)
     assert typical.gbw_bench == pytest.approx(typical.gbw, rel=0.05)
 
-    # Count the supply current in units of the core's current: 2 core, 8 tail, 2 floating, 2 replica, 2 references
-    supply = 16 * typical.core_current + typical.output_current + typical.startup_current
+    # Work out M7's gate pole from MB1 and MB2, two units each in two fingers, against M7's gate and 30 fF
+    core = typical.core_current
+    floating_gm = (opamp.operating_point("nfet", typical.corner, 1, 1, 2 * sizes.floating_nmos_width, 2 * core).gm
+                   + opamp.operating_point("pfet", typical.corner, 1, 1, 2 * sizes.floating_pmos_width, 2 * core).gm)
+    pull_up = opamp.operating_point("pfet", typical.corner, 1, 2, sizes.output_fingers * sizes.pmos_output_unit,
+                                    typical.output_current)
+    gate7 = floating_gm / (2 * math.pi * (pull_up.cgg + 30e-15))
+    print(f"M7's gate pole {typical.gate7_pole / 1e6:.2f} MHz against {gate7 / 1e6:.2f} MHz by hand, "
+          f"{floating_gm * 1e6:.1f} uS on {pull_up.cgg * 1e15:.1f} fF of gate")
+    assert typical.gate7_pole == pytest.approx(gate7, rel=1e-6)
+
+    # Count the supply current in units of the core's current: 2 core, 8 tail, 4 floating, 4 replica, 2 references
+    supply = 20 * typical.core_current + typical.output_current + typical.startup_current
     assert typical.supply_current == pytest.approx(supply, rel=1e-6)
     assert typical.output_current == pytest.approx(sizes.output_fingers * typical.core_current, rel=1e-9)
 

@@ -7,7 +7,7 @@ import pytest
 
 from gusla import wiring
 from gusla.blocks.opamp import Opamp, write_netlist
-from gusla.blocks.wiring import GATE_NETS, NODES, Node
+from gusla.blocks.wiring import NODES, Node
 from gusla.cli import main
 from gusla.sensitivity import InputError, SensitivityError
 from gusla.sizing import opamp as sizing
@@ -94,26 +94,25 @@ def test_supported_stops_at_the_first_miss(meets, expected):
     assert supported(meets) == expected
 
 
-@pytest.mark.parametrize("capacities, gates", [
-    ({"G6": 50, "G7": 50}, {"G6": 20, "G7": 20}),
-    ({"G6": 0, "G7": 50}, {"G6": 0, "G7": 40}),
-    ({"G6": 50, "G7": 0}, {"G6": 40, "G7": 0}),
-    ({"G6": 10, "G7": 50}, {"G6": 10, "G7": 30}),
-    ({"G6": 50, "G7": 10}, {"G6": 30, "G7": 10}),
-    ({"G6": 10, "G7": 15}, {"G6": 10, "G7": 15}),
+@pytest.mark.parametrize("capacities, expected", [
+    ({"G6": 50, "G7": 50}, {"G6": 45, "G7": 30}),
+    ({"G6": 25, "G7": 25}, {"G6": 25, "G7": 25}),
+    ({"G6": 0, "G7": 50}, {"G6": 0, "G7": 30}),
+    ({"G6": 50, "G7": 0}, {"G6": 45, "G7": 0}),
 ])
-def test_gate_nodes_share_their_allowance(capacities, gates):
+def test_budgets_are_capped_at_each_allowance(capacities, expected):
     found = proposed_budgets({"TAIL": 50, "LOAD": 50, "CZ": 25, "OUT": 0} | capacities)
     print(f"{capacities}: {found}")
-    assert {net: found[net] for net in GATE_NETS} == gates
+    assert {net: found[net] for net in ("G6", "G7")} == expected
 
-    # Cap the tail and the mirror at their allowances, and leave the others as measured
-    assert (found["TAIL"], found["LOAD"], found["CZ"], found["OUT"]) == (50, 20, 25, 0)
+    # Cap the tail and the mirror at their allowances, and leave CZ, which has none, as measured
+    assert (found["TAIL"], found["LOAD"], found["CZ"], found["OUT"]) == (50, 35, 25, 0)
 
 
 def test_committed_budgets_stay_within_the_sizing_allowances():
-    # Read the allowances from the sizing's constants: 60 fF tail, 40 fF both gates, 20 fF mirror
-    allowances = {"TAIL": sizing.TAIL_WIRING, "LOAD": sizing.MIRROR_WIRING}
+    # Read the allowances from the sizing's constants
+    allowances = {"TAIL": sizing.TAIL_WIRING, "G6": sizing.G6_WIRING, "G7": sizing.G7_WIRING,
+                  "LOAD": sizing.MIRROR_WIRING, "OUT": sizing.OUTPUT_PARASITIC}
     for node in NODES:
         print(f"{node.net}: budget {node.budget_ff} fF, allowance {node.allowance_ff} fF, {node.title}")
     assert [node.net for node in NODES] == ["TAIL", "G6", "G7", "LOAD", "CZ", "OUT"]
@@ -121,8 +120,7 @@ def test_committed_budgets_stay_within_the_sizing_allowances():
     for net, farads in allowances.items():
         assert by_net[net].allowance_ff == pytest.approx(farads * 1e15)
         assert by_net[net].budget_ff <= farads * 1e15
-    assert by_net["G6"].budget_ff + by_net["G7"].budget_ff <= sizing.GATE_WIRING * 1e15 * (1 + 1e-12)
-    assert by_net["CZ"].allowance_ff is None and by_net["OUT"].allowance_ff is None
+    assert by_net["CZ"].allowance_ff is None
     assert all(node.budget_ff >= 0 for node in NODES)
 
 
@@ -263,7 +261,7 @@ def test_study_names_a_node_that_misses_at_25_ff_and_a_budget_too_large(opamp, t
     assert re.search(r"^G7 +25 .* meets$", out, re.M)
     assert re.search(r"^G7 +50 .* misses phase_margin at ff_cold$", out, re.M)
     assert re.search(r"^LOAD +diode node of the load mirror +0 +20 +0 +20$", out, re.M)
-    assert re.search(r"^G7 +gate of the pull-up M7.* +25 +40 +20 +20$", out, re.M)
+    assert re.search(r"^G7 +gate of the pull-up M7.* +25 +40 +25 +20$", out, re.M)
     assert "FAIL: LOAD: the committed budget of 20 fF lies above the 0 fF that this run supports" in out
     assert (tmp_path / "wiring_budget.csv").exists()
 

@@ -27,7 +27,7 @@ def miller_half(w, l, rows, columns):
     plate bus and can't be split into two capacitors.
     """
     if isinstance(columns, bool) or not isinstance(columns, int) or columns % 2:
-        raise ValueError(f"[miller] columns = {columns!r} can't be split into two equal arrays: allowed an even "
+        raise ValueError(f"columns = {columns!r} can't be split into two equal arrays: allowed an even "
                          "whole number")
     return MimArray(w, l, rows, columns // 2)
 
@@ -178,7 +178,7 @@ TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 0.8
 RISER_WIDTH = 0.4
 SUPPLY_RISER_WIDTH = 0.8
-CZ_WIDTH = 0.5
+MET4_WIDTH = 0.5
 
 # Keep the diode node's stack on the pair clear of its met2 drain bus
 LOAD_CLEARANCE = 0.6
@@ -267,11 +267,9 @@ class OpampLayout:
         ms1 = [name for name in self.instances if name.startswith("XMS1")]
         self.lower_p_right = round(EDGE + self.row_width(LOWER_PMOS), 3)
 
-        # Place the VSS rail, the resistor array and Cc
+        # Place the VSS rail and the resistor array
         resistor_bar = Placed(self.instances["XRES"], 0, 0).pin("B", "bottom")[1]
         resistors = self.place("XRES", EDGE, RAIL_WIDTH - resistor_bar.top, flip_x=True)
-        first = self.place("XCC1", resistors.extent.right + RESISTOR_MIM_GAP, 0, flip_y=True)
-        self.place("XCC2", first.extent.right + MIM_GAP, 0, flip_y=True)
         self.vss_rail = Box(0, 0, resistors.extent.right, RAIL_WIDTH)
 
         # Place channel B and the second NMOS row, drains and gates down
@@ -282,10 +280,8 @@ class OpampLayout:
                           ("XMS2", NFET_GAP, False), ("XMS3", NFET_GAP, False)], EDGE, bottom, True)
 
         # Place the VSS strap and the first NMOS row, drains and gates up
-        strap = tech.snap_up(max(placed.extent.top for placed in lower) + STRAP_WIDTH / 2)
-        self.vss_strap = Box(EDGE, strap - STRAP_WIDTH / 2, first.extent.left - MOS_MIM_GAP,
-                             strap + STRAP_WIDTH / 2)
-        bottom = tech.snap_up(self.vss_strap.top + STRAP_WIDTH / 2)
+        vss_strap = tech.snap_up(max(placed.extent.top for placed in lower) + STRAP_WIDTH / 2)
+        bottom = tech.snap_up(vss_strap + STRAP_WIDTH)
 
         # Stand the mirror's output under the pair's output, so that both drop to G6 at one x
         pair = Placed(self.instances["XPAIR"], EDGE, 0).pin("D2")[1]
@@ -296,6 +292,14 @@ class OpampLayout:
         # Stand M6 under M7, and MB1 under MB2 against the output gates' pads
         output = [("XM18", 0, False), ("XMB1", NFET_GAP, False), ("XM6", NFET_GAP, True)]
         upper_n += self.row(output, self.lower_p_right - self.row_width(output), bottom, False)
+
+        # Stand Cc beside the resistor array and the NMOS rows, its top plates' buses down
+        right = max(placed.extent.right for placed in lower + upper_n)
+        first = self.place("XCC1", max(resistors.extent.right + RESISTOR_MIM_GAP, right + MOS_MIM_GAP), 0,
+                           flip_y=True)
+        self.place("XCC2", first.extent.right + MIM_GAP, 0, flip_y=True)
+        self.vss_strap = Box(EDGE, vss_strap - STRAP_WIDTH / 2, first.extent.left - MOS_MIM_GAP,
+                             vss_strap + STRAP_WIDTH / 2)
 
         # Place channel A and the first PMOS row, drains and gates down
         self.tracks_a = self.channel(CHANNEL_A, max(placed.extent.top for placed in upper_n))
@@ -474,8 +478,11 @@ class OpampLayout:
         for y in (strap, top):
             route.via_stack(self.drawing, edge, y, "met2", "met3")
 
-        # Feed Rb from the VDD strap
-        self.drop("VDD", "XRES", "RB1", strap)
+        # Feed Rb from the VDD rail on met4, above every riser, and land it on the rail where no met3 runs
+        _, x, y = self.pin_point("VDD", "XRES", "RB1")
+        route.via_stack(self.drawing, x, y, "met1", "met4")
+        route.path(self.drawing, "met4", [(x, y), (x, top)], MET4_WIDTH)
+        route.via_stack(self.drawing, x, top, "met2", "met4")
 
     def wire_signals(self):
         placed = self.placed
@@ -529,7 +536,7 @@ class OpampLayout:
 
         # Join the feed replica's diode M16 to M8's gate and M18's drain
         self.drop("PF", "XM8", "G", a["PF"])
-        self.drop("PF", "XM18", "D", a["PF"])
+        self.drop("PF", "XM18", "D", a["PF"], x=placed["XM18"].pin("D")[1].right - 0.3)
         self.diode("PF", "XM16", c["PF"])
         self.riser("PF", self.column("PF"), a["PF"], c["PF"])
         self.drop("PC", "XM18", "S", b["PC"], x=placed["XM18"].pin("S")[1].left + 0.3)
@@ -598,10 +605,10 @@ class OpampLayout:
         route.via_stack(self.drawing, x, y, "met1", "met4")
         buses = [self.pin_point("CZ", name, "C_TOP") for name in ("XCC1", "XCC2")]
         level = buses[0][2]
-        route.path(self.drawing, "met4", [(x, y), (x, level)], CZ_WIDTH)
+        route.path(self.drawing, "met4", [(x, y), (x, level)], MET4_WIDTH)
 
         # Run on along the buses to the far one
-        route.path(self.drawing, "met4", [(x, level), (buses[-1][1], level)], CZ_WIDTH)
+        route.path(self.drawing, "met4", [(x, level), (buses[-1][1], level)], MET4_WIDTH)
 
     def draw_pins(self):
         """Label the ports on metal of the top cell at the block's edges, in the netlist's port order."""

@@ -27,8 +27,10 @@ LOAD = 5e-12
 MILLER_RATIO = 0.2
 MILLER_UNITS = 4
 
-# Hold the slew rate 15 % above the limit at the weakest corner
-SLEW_MARGIN = 1.15
+# Hold the predicted slew rate 25 % above the limit at the weakest corner. With 15 %, the rising slew
+# at ff_cold_high_rc was predicted at 5.88 V/us and measured at 5.45 V/us on the schematic and
+# 5.08 V/us on the extracted layout.
+SLEW_MARGIN = 1.25
 
 # Place the GBW product this far below the geometric centre of its two rows, which buys phase margin
 # where the pole and zero of the load mirror and the pair's zero bind, at ss_hot_low_rc
@@ -38,24 +40,30 @@ GBW_PLACEMENT = 0.94
 UNCANCELLED_MARGIN = 55.0
 PHASE_MARGIN_TARGET = 65.0
 
-# Estimate the parasitics that the layout adds
+# Allow the parasitics that the layout adds. The extracted layout of commit 424f0cb held 23 fF on the
+# tail node, 36 fF on G6, 24 fF on G7, 30 fF on the mirror's diode node and 87 fF on OUT, most of
+# it inside the cells, so each allowance covers its node's figure with a margin.
 TAIL_WIRING = 60e-15
+G6_WIRING = 45e-15
+G7_WIRING = 30e-15
+MIRROR_WIRING = 35e-15
+OUTPUT_PARASITIC = 100e-15
 
 # Count this share of the input pair's gate capacitance on the tail node. The pair's n-well is on
 # VDD, so the side that a rising step turns off leaves only its overlap and source junction there.
 TAIL_GATE_SHARE = 0.2
-GATE_WIRING = 40e-15
-MIRROR_WIRING = 20e-15
-OUTPUT_PARASITIC = 50e-15
 
 # Add the wiring of the MIM array, 4.8 % on the extracted 10 um unit of the MIM bench
 MIM_WIRING = 1.048
 
 # Set the bias core and the mirror ratios in units of the core's current
+# Feed the floating source with four units, two through each of MB1 and MB2, because M7's gate
+# follows G6 only through them. With two units its pole sat near 35 MHz at ff_hot, against a
+# unity-gain frequency of 9 MHz.
 CORE_RATIO = 4
 TAIL_UNITS = 8
 PAIR_FINGERS = 4
-FLOATING_UNITS = 2
+FLOATING_UNITS = 4
 REFERENCE_UNITS = 1
 
 # Choose the channel lengths
@@ -91,6 +99,11 @@ PAIR_AREA = 100.0
 PAIR_LENGTHS = (4.0, 6.0, 8.0, 12.0)
 FEED_FINGERS = 2
 
+# Draw the floating source's sink and its replica as two fingers of two sink units each, which keeps
+# their cells as long as the feed's. Feed and sink still carry one current, because M16 mirrors
+# M17 into M8 and M17 copies M9.
+SINK_FINGERS = 2
+
 # Choose the inversion levels where nothing else sets them
 OUTPUT_GM_ID = 14.0
 FLOATING_GM_ID = 10.0
@@ -99,6 +112,13 @@ SINK_GM_ID = 5.0
 # Share one resistor unit between Rz and Rb
 RESISTOR_WIDTH = 1.41
 NULLING_UNITS = 6
+
+# Raise Rz above the reference's (1 + CL/Cc)/Gm2, which would about cancel p2, so that its zero lies
+# near the unity-gain frequency. Its lead then pays for the poles of the mirror, the pair, M7's gate
+# and Rz itself. Of 1.0, 1.2, 1.4 and 1.6, each raised the worst predicted phase margin, from 59.7 to
+# 65.9 deg at ss_hot_low_rc, and 1.8 asked for units longer than the strips while the output search
+# starts small.
+NULLING_LEAD = 1.6
 
 # Keep the start-up pull-up long and narrow, so that it draws a fraction of a microampere.
 # Build it of 20 um pieces in series, because the kit's models stop at 20.2 um.
@@ -357,6 +377,7 @@ class Prediction:
     resistor_pole: float
     mirror_pole: float
     pair_zero: float
+    gate7_pole: float
     tail_headroom: float
     tail_vdsat: float
     output_vdsat: tuple
@@ -366,8 +387,9 @@ class Prediction:
 def loop_gain(frequency, parts):
     """Return the loop gain in unity feedback at a frequency in hertz, every pole and zero in hertz."""
     s = 1j * frequency
-    gain = parts["gain"] * (1 - s / parts["zero"]) * (1 + s / (2 * parts["mirror"])) * (1 - s / parts["pair"])
-    for pole in (parts["first"], parts["second"], parts["fourth"], parts["mirror"]):
+    gain = (parts["gain"] * (1 - s / parts["zero"]) * (1 + s / (2 * parts["mirror"])) * (1 - s / parts["pair"])
+            * (1 + s / parts["gate7_zero"]))
+    for pole in (parts["first"], parts["second"], parts["fourth"], parts["mirror"], parts["gate7"]):
         gain /= 1 + s / pole
     return gain
 
@@ -375,8 +397,8 @@ def loop_gain(frequency, parts):
 def loop_phase(frequency, parts):
     """Return the loop gain's phase in degrees, summed pole by pole so that it never wraps."""
     angle = (-math.atan(frequency / parts["zero"]) + math.atan(frequency / (2 * parts["mirror"]))
-             - math.atan(frequency / parts["pair"]))
-    for pole in (parts["first"], parts["second"], parts["fourth"], parts["mirror"]):
+             - math.atan(frequency / parts["pair"]) + math.atan(frequency / parts["gate7_zero"]))
+    for pole in (parts["first"], parts["second"], parts["fourth"], parts["mirror"], parts["gate7"]):
         angle -= math.atan(frequency / pole)
     return math.degrees(angle)
 
@@ -421,11 +443,18 @@ def predict(sizes, corner):
     pmos_out = operating_point("pfet", corner, OUTPUT_LENGTH, 2, fingers * sizes.pmos_output_unit, output)
     output_gm = nmos_out.gm + pmos_out.gm
 
+    # M7's gate follows G6 through the floating source, whose two devices drive it in parallel.
+    # M7's share of Gm2 therefore lags, a pole at M7's gate with a zero where Gm2 is whole again.
+    source_units = FLOATING_UNITS // 2
+    floating_gm = sum(operating_point(kind, corner, OUTPUT_LENGTH, 1, source_units * width, source_units * core).gm
+                      for kind, width in (("nfet", sizes.floating_nmos_width), ("pfet", sizes.floating_pmos_width)))
+    gate7 = floating_gm / (2 * math.pi * (pmos_out.cgg + G7_WIRING))
+
     # Gains, poles and zero of the Miller loop with Rz
     first_conductance = pair.gds + mirror.gds + sink.gds + feed.gds
     second_conductance = nmos_out.gds + pmos_out.gds
     gain = pair.gm / first_conductance * output_gm / second_conductance
-    gate = nmos_out.cgg + pmos_out.cgg + GATE_WIRING
+    gate = nmos_out.cgg + pmos_out.cgg + G6_WIRING + G7_WIRING
     out = LOAD + OUTPUT_PARASITIC
     parts = {
         "gain": gain,
@@ -435,6 +464,8 @@ def predict(sizes, corner):
         "zero": 1 / (2 * math.pi * miller_cap * (1 / output_gm - nulling)),
         "mirror": mirror.gm / (2 * math.pi * (2 * mirror.cgg + MIRROR_WIRING)),
         "pair": pair.gm / (2 * math.pi * PAIR_DRAIN_SHARE * pair.cgg),
+        "gate7": gate7,
+        "gate7_zero": gate7 * output_gm / nmos_out.gm,
     }
     unity, phase = margin(parts)
 
@@ -453,6 +484,7 @@ def predict(sizes, corner):
         slew=tail / (miller_cap + tail_cap), supply_current=supply, phase_margin=phase,
         unity_frequency=unity, gain_db=20 * math.log10(gain), second_pole=parts["second"],
         zero=parts["zero"], resistor_pole=parts["fourth"], mirror_pole=parts["mirror"], pair_zero=parts["pair"],
+        gate7_pole=gate7,
         tail_headroom=corner.vdd - corner.vdd / 2 - pair.vgs, tail_vdsat=tail_device.vdsat,
         output_vdsat=(nmos_out.vdsat, pmos_out.vdsat), startup_current=startup)
 
@@ -603,7 +635,7 @@ def size_output(sizes, corners, typical, log):
 def settle_resistors(sizes, typical):
     """Choose the shared resistor unit from Rz, and Rb in whole units of it."""
     output_gm = predict_output_gm(sizes, typical)
-    nulling = miller.nulling_resistor(output_gm, LOAD, sizes.miller)
+    nulling = miller.nulling_resistor(output_gm, LOAD, sizes.miller) * NULLING_LEAD
     sizes.resistor_length = resistor_length(nulling / NULLING_UNITS)
     unit = kit.resistor_value(RESISTOR_WIDTH, sizes.resistor_length, "nom", "tt", 27)
     sizes.bias_units = round_even(sizes.bias_resistance / unit)
@@ -669,6 +701,7 @@ def devices(sizes, typical_prediction):
     tail = typical_prediction.tail
     unit = sizes.unit_width
     startup = typical_prediction.startup_current
+    sink_finger = round_size(FLOATING_UNITS * sizes.sink_width / SINK_FINGERS)
     rows = [
         ("M1", "input pair, one side", "pfet", sizes.pair_width, sizes.pair_length, PAIR_FINGERS, tail / 2),
         ("M2", "input pair, other side", "pfet", sizes.pair_width, sizes.pair_length, PAIR_FINGERS, tail / 2),
@@ -677,16 +710,14 @@ def devices(sizes, typical_prediction):
         ("M5", "tail current source", "pfet", unit, PMOS_LENGTH, TAIL_UNITS, tail),
         ("M6", "output, pull-down", "nfet", sizes.nmos_output_unit, OUTPUT_LENGTH, sizes.output_fingers, output),
         ("M7", "output, pull-up", "pfet", sizes.pmos_output_unit, OUTPUT_LENGTH, sizes.output_fingers, output),
-        ("MB1", "floating source, nfet", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, 1,
+        ("MB1", "floating source, nfet", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, FLOATING_UNITS // 2,
          FLOATING_UNITS * core / 2),
-        ("MB2", "floating source, pfet", "pfet", sizes.floating_pmos_width, OUTPUT_LENGTH, 1,
+        ("MB2", "floating source, pfet", "pfet", sizes.floating_pmos_width, OUTPUT_LENGTH, FLOATING_UNITS // 2,
          FLOATING_UNITS * core / 2),
         ("M8", "floating source feed", "pfet", sizes.feed_width, FEED_LENGTH, FEED_FINGERS, FLOATING_UNITS * core),
-        ("M9", "floating source sink", "nfet", sizes.sink_width, SINK_LENGTH, FLOATING_UNITS,
-         FLOATING_UNITS * core),
+        ("M9", "floating source sink", "nfet", sink_finger, SINK_LENGTH, SINK_FINGERS, FLOATING_UNITS * core),
         ("M16", "feed replica, diode", "pfet", sizes.feed_width, FEED_LENGTH, FEED_FINGERS, FLOATING_UNITS * core),
-        ("M17", "feed replica sink", "nfet", sizes.sink_width, SINK_LENGTH, FLOATING_UNITS,
-         FLOATING_UNITS * core),
+        ("M17", "feed replica sink", "nfet", sink_finger, SINK_LENGTH, SINK_FINGERS, FLOATING_UNITS * core),
         ("M18", "feed replica cascode", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, FLOATING_UNITS,
          FLOATING_UNITS * core),
         ("M10", "nfet reference feed", "pfet", unit, PMOS_LENGTH, REFERENCE_UNITS, REFERENCE_UNITS * core),
