@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test crossings mc offset-budget supply-paths wiring-budget spacing pictures decks gmid clean
+.PHONY: all test crossings mc offset-budget supply-paths wiring-budget spacing pictures sweep decks gmid clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -56,8 +56,12 @@ spacing: $(PYTHON)
 pictures: all
 	$(PYTHON) -m gusla.cli pictures
 
-# Write the bench decks from the sweep
-decks: $(PYTHON)
+# Write every cell of the op-amp into the sweep from the committed sizes
+sweep: $(PYTHON)
+	$(PYTHON) -m gusla.cli sweep-cells
+
+# Write the bench decks from the sweep, with the op-amp's cells
+decks: sweep
 	$(PYTHON) benches/make_decks.py
 
 # Write the gm/ID tables of the g5v0d10v5 devices

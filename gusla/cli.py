@@ -123,6 +123,12 @@ def build(arguments):
     return 0
 
 
+def sweep_cells_command(arguments):
+    """Write every cell of the op-amp into the generated part of the sweep."""
+    from gusla.sweep_cells import run_sweep_cells
+    return run_sweep_cells(arguments.sizes, arguments.cases)
+
+
 def pictures(arguments):
     """Draw a PNG of every built cell of the sweep."""
     from gusla.picture import write_picture
@@ -255,6 +261,10 @@ def main(argv=None):
     builder.add_argument("--config", default=DEFAULT_CONFIG, help=f"sign-off configuration to write (default {DEFAULT_CONFIG})")
     builder.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
     builder.set_defaults(handler=build)
+    sweeper = commands.add_parser("sweep-cells", help="write every cell of the op-amp into the sweep from its sizes")
+    sweeper.add_argument("--sizes", default=DEFAULT_SIZES, help=f"op-amp sizes file (default {DEFAULT_SIZES})")
+    sweeper.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
+    sweeper.set_defaults(handler=sweep_cells_command)
     painter = commands.add_parser("pictures", help="draw a PNG of every built cell and of the op-amp into build/pictures/")
     painter.add_argument("--cases", default=DEFAULT_CASES, help=f"sweep file (default {DEFAULT_CASES})")
     painter.add_argument("--build", default="build", help="folder that gusla build wrote (default build)")

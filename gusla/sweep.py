@@ -55,6 +55,11 @@ def read_sweep(path):
         text = path.read_text()
     except OSError as error:
         raise SweepError(f"{path}: can't read the sweep: {error.strerror}") from None
+    return parse_sweep(text, path)
+
+
+def parse_sweep(text, path):
+    """Return the primitives of a sweep's text in order, or raise SweepError naming the path and line."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -5,7 +5,8 @@ import re
 import pytest
 
 from gusla.cli import main, primitives_config
-from gusla.sweep import SweepError, read_sweep
+from gusla.sweep import SweepError, parse_sweep, read_sweep
+from gusla.sweep_cells import split_sweep
 from tests.conftest import ROOT, SWEEP
 
 
@@ -18,10 +19,11 @@ def run_build(tmp_path, cases):
 
 
 def test_sweep_size(sweep):
-    print("counting the sweep's cells")
+    print("counting the sweep's cells, the transistors of its hand-written part")
     names = [cell.name for cell in sweep]
     assert len(names) == len(set(names))
-    mos = [name for name in names if re.match(r"[np]fet_w", name)]
+    hand, _ = split_sweep(SWEEP.read_text())
+    mos = [cell.name for cell in parse_sweep(hand, SWEEP) if re.match(r"[np]fet_w", cell.name)]
     assert 18 <= len(mos) <= 24
     for kind in ("nfet", "pfet"):
         for fingers in (1, 2, 5, 8):

@@ -127,11 +127,11 @@ ResistorArray(w=1.0, l=10, resistors=(("R", 2),))
 
 `make pictures` draws a PNG of every cell and of the op-amp into build/pictures, in the kit's KLayout colours. The drawing of each primitive is described in doc/primitives.rst.
 
-The cells that are built and signed off are the sweep in `tests/cases/primitives.toml`. To add a cell, add it to the sweep. `gusla build` generates `signoff/primitives.toml` from the sweep, so you never edit that file by hand. `make clean` removes build/.
+The cells that are built and signed off are the sweep in `tests/cases/primitives.toml`. To add a cell, add it to the sweep above its generated part. That part, at the end of the file, holds every cell that the op-amp instantiates, and `make sweep` (`gusla sweep-cells`) writes it from the committed sizes file, with the 1 x 1 array of Cc's unit that the MIM bench compares Cc's arrays with. It leaves out a cell that the part above already holds, so that the sweep lists each cell once, and it refuses sizes that a primitive refuses, naming the part of the sizes file, without writing anything. `gusla build` generates `signoff/primitives.toml` from the sweep, so you never edit that file by hand. `make clean` removes build/.
 
 ## Benches
 
-The benches in `benches/` are ngspice decks that signoff runs on the extracted cells at each corner of the specification. `benches/make_decks.py` types them out from the sweep, one block for each cell. After you change the sweep, run `make decks` and commit the decks with it.
+The benches in `benches/` are ngspice decks that signoff runs on the extracted cells at each corner of the specification. `benches/make_decks.py` types them out from the sweep, one block for each cell. After you change the sweep or run `gusla size`, run `make decks`, which runs `make sweep` first, and commit the sweep and the decks together.
 
 | Bench | Figure | What it measures |
 |---|---|---|
