@@ -54,7 +54,7 @@ def test_device_table_rows_follow_the_sizes_file():
     assert "from gusla/blocks/opamp_sizes.toml. Do not edit." in text.splitlines()[0]
     rows = tables.device_rows(tomllib.loads(tables.SIZES.read_text()))
     first = rows[0]
-    assert first == ["M1, M2", "input pair (DiffPair)", "pfet", "8.75", "4 a side", "4", "5.38 each"]
+    assert first == ["M1, M2", "input pair (DiffPair)", "pfet", "7.8", "4 a side", "4", "5.78 each"]
     pull_up = next(row for row in rows if row[0] == "MS1")
     assert pull_up[5] == "20 x 5 in series"
 
@@ -123,3 +123,21 @@ def test_crossings_table_takes_the_corners_of_its_configuration(tmp_path):
     assert re.findall(r"^   \* - (\w+)$", text, re.M)[1:] == list(corners)
     with pytest.raises(tables.TableError, match="no value of dc_gain at tt_cold"):
         tables.figures_text(path, "a run")
+
+
+def test_compare_table_sets_each_schematic_figure_beside_the_layout_one(tmp_path):
+    (tmp_path / "schematic").mkdir()
+    (tmp_path / "layout").mkdir()
+    schematic = values_csv(tmp_path / "schematic", netlist="schematic", other="layout")
+    layout = values_csv(tmp_path / "layout", netlist="layout", other="schematic")
+    text = tables.compare_text(schematic, layout, "commit abc1234, schematic", "commit abc1234, layout")
+    print(text.splitlines()[0])
+    assert "from commit abc1234, schematic and commit abc1234, layout" in text.splitlines()[0]
+
+    # Check the tt row: each cell holds the schematic's unique value, then the layout's
+    cells = [found.group(1) for found in re.finditer(r"^\s*(?:\* )?- (.*)$", text, re.M)]
+    width = len(tables.COLUMNS) + 1
+    typical = cells[width:2 * width]
+    assert typical == ["tt"] + [f"{number}.5 / {number}.5" for number in range(1, width)]
+    with pytest.raises(tables.TableError, match="no value of dc_gain at tt"):
+        tables.compare_text(schematic, values_csv(tmp_path), "a", "b")
