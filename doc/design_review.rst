@@ -26,7 +26,10 @@ and every fault was caught. ``make crossings`` met every binding row at the
 seven crossings at the same commit. Of release 0.3 the layout exists: the
 block drawn from the primitives, clean in signoff's DRC and LVS, with the
 benches run on its extraction. At commit 424f0cb every binding row but the
-phase margin was met there. Every row that is not met or not built is listed
+phase margin was met there. The sizing then gained the pole at M7's gate and
+allowances for the layout's parasitics, and at commit 6b2c323 every binding
+row was met on the extracted layout at the seven corners and at the
+crossings, every fault was caught, and the op-amp's sign-off passed. Every row that is not met or not built is listed
 in ``signoff/pending``, which CI prints on every run.
 
 Findings of the design review
@@ -60,9 +63,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
      - Caught on the schematic. The patch cuts M6 to w 0.44 um in the sizes
        file, and the phase margin fell to 48.6 to 56.5 deg at all seven
        corners, least at ``ff_hot`` (commit 57adf31, ``signoff run
-       signoff/opamp.toml``). On the extracted layout at commit 424f0cb the
-       row misses without the fault, 59.83 deg at ``ff_hot``, so the fault
-       is listed as ``opamp:faults:m6_quarter_width``.
+       signoff/opamp.toml``). On the extracted layout at commit 6b2c323 the
+       patch cuts M6 from 1.85 to 0.46 um, and the phase margin fell to
+       52.2 deg at ``ff_hot``, under 60 deg at five corners.
    * - 2
      - At the slowest corner the MIM is 1.136 of typical and gm1 falls to 0.75
        to 0.84 of typical, so a GBW of 6.7 MHz at tt drops to 4.8 to 4.9 MHz,
@@ -83,9 +86,9 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        signoff/opamp.toml``). It measured 6.53 MHz at ``ss_hot``, 8.53 MHz at
        tt and 11.3 MHz at ``ff_cold``. At the crossings it measured 6.47 MHz
        at ``ss_cold_3v0`` and 11.0 MHz at ``ss_cold_low_rc`` (same commit,
-       ``make crossings``). On the extracted layout at commit 424f0cb it
-       measured 5.93 MHz at ``ss_hot`` and 10.4 MHz at ``ff_cold``. The
-       crossings on the extracted layout come with release 0.3's second part.
+       ``make crossings``). On the extracted layout at commit 6b2c323 it
+       measured 5.87 MHz at ``ss_hot`` and 10.3 MHz at ``ff_cold``, and
+       5.79 to 10.3 MHz at the crossings.
    * - 3
      - With 6.1 uA of tail current at ss -40 C, less the charge of the tail
        node's 40 to 60 fF, rising slew was 5.0 V/us. At the ff -40 C
@@ -101,8 +104,10 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        schematic (commit 57adf31). Its least rising slew is 6.00 V/us, at
        ``ss_cold``. ``make crossings`` measured 5.77 V/us at
        ``ff_cold_high_rc`` and 5.74 V/us at ``ss_cold_3v0``, the least of the
-       crossings (same commit). On the extracted layout at commit 424f0cb the
-       least rising slew was 5.41 V/us, at ``ss_cold``. The crossings' margin
+       crossings (same commit). The slew margin of the sizing is 25 % since.
+       On the extracted layout at commit 6b2c323 the least rising slew was
+       5.79 V/us at ``ss_cold`` and 5.51 V/us at the crossings, at
+       ``ss_cold_3v0``. The crossings' margin
        is thin, see case 2 of the second review.
    * - 4
      - At the ss 125 C low-passive crossing the bias current is 2.09 times
@@ -117,7 +122,8 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        and ran at all seven corners on the schematic (commit 57adf31). It
        measured 40.5 uA at tt and 64.0 uA at ``ff_hot``. ``make crossings``
        measured 64.3 uA at ``ss_hot_low_rc`` (same commit). On the extracted
-       layout at commit 424f0cb it measured 62.3 uA at ``ff_hot``.
+       layout at commit 6b2c323 it measured 73.5 uA at ``ff_hot`` and 75.3 uA at
+       ``ss_hot_low_rc``, with four units through the floating source.
    * - 5
      - A miss at a crossing, or a planted fault that is built but not caught,
        had no row to be listed under. The locked list of open rows held none,
@@ -132,9 +138,8 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        is on the locked list or starts with ``tool:``. ``make crossings``
        runs ``signoff run signoff/opamp_crossings.toml``, whose ten
        ``/schematic`` rows were dropped once it met them (commit 57adf31). On
-       the extracted layout at commit 424f0cb, ``m6_quarter_width`` and
-       ``cc_half_open_pm`` can't be judged while the phase margin misses, and
-       are listed as ``opamp:faults:`` rows.
+       the extracted layout at commit 6b2c323 every fault is caught, so no
+       ``opamp:faults:`` row is listed.
    * - 6
      - With a quasi-floating gate, about 1.1 pC must reach the coupling
        capacitor through a resistor that carries about 20 nA. The output then
@@ -146,7 +151,7 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        review, and ran with both ramps at all seven corners on the schematic
        (commit 57adf31). The longest settling was 3.19 us, at ``ss_hot`` with
        the 1 us ramp, and 3.13 us at the crossings. On the extracted layout at
-       commit 424f0cb the longest was 3.37 us, at ``ss_hot`` with the 1 us
+       commit 6b2c323 the longest was 2.66 us, at ``ss_hot`` with the 1 us
        ramp.
    * - 7
      - A hot PMOS at L 2 um loses gain through drain-to-body current that
@@ -165,8 +170,8 @@ sign-off configurations (``ss_cold`` is ss at -40 C with high passives,
        all seven corners on the schematic (commit 57adf31). At ``ff_hot`` they
        measured 79.3 dB of DC gain and swing margins of 0.216 V at VSS and
        0.208 V at VDD, the worst of the seven corners. On the extracted layout
-       at commit 424f0cb they measured 80.7 dB and margins of 0.199 V and
-       0.196 V at ``ff_hot``.
+       at commit 6b2c323 they measured 78.8 dB and margins of 0.211 V and
+       0.204 V at ``ff_hot``.
    * - 8
      - The kit gives pfet_g5v0d10v5 a VT mismatch of about 12 mV um, so a pair
        of 3.5/1 to 10/2 has 5 to 9 mV of offset sigma against the 2 mV
@@ -253,7 +258,8 @@ the description of the part it concerns.
      - Covered on the schematic. The bench ran at all seven corners (commit
        5863a01), and ``tests/test_bench_powerup.py`` holds both failing
        models. On the extracted layout it settled within 3.37 us at every
-       corner (commit 424f0cb), and the row is no longer listed.
+       corner (commit 424f0cb), and within 2.66 us at commit 6b2c323. The row is
+       no longer listed.
    * - 2
      - A change after release 0.3 can break a binding crossing row unseen.
        ``make crossings`` runs once on the schematic at 0.2 and once on the
@@ -273,8 +279,9 @@ the description of the part it concerns.
        ``gusla:run:crossings``.
      - ``make crossings`` exists and met every binding row on the schematic
        (commit 57adf31). Its least rising slew was 5.74 V/us at
-       ``ss_cold_3v0``, against 6.00 V/us at ``ss_cold`` in CI. The crossings
-       on the extracted layout come with release 0.3's second part.
+       ``ss_cold_3v0``, against 6.00 V/us at ``ss_cold`` in CI. On the
+       extracted layout at commit 6b2c323 it met every binding row, with
+       5.51 V/us at ``ss_cold_3v0`` against 5.79 V/us at ``ss_cold`` in CI.
 
 Findings of the review of the layout plan
 -----------------------------------------
@@ -284,8 +291,9 @@ Two reviews read the plan for the layout before release 0.3 was handed out
 first read the plan against the requirements, the locked files and the
 library's code, and found cases 16 to 20. The second read the two layout
 tasks and found cases 21 to 25, to which it gave no severity. The severities
-of 21 to 25 below are the project's own. The runs named are at commit
-424f0cb, on the extracted layout unless the row says otherwise.
+of 21 to 25 below are the project's own. The runs named are on the extracted
+layout unless the row says otherwise. Commit 424f0cb holds the first layout,
+and commit 6b2c323 the layout after the re-sizing.
 
 .. list-table::
    :header-rows: 1
@@ -309,23 +317,24 @@ of 21 to 25 below are the project's own. The runs named are at commit
      - ``cc_half_open_gbw`` and ``cc_half_open_pm`` on the extracted block.
        ``tests/test_opamp_layout.py`` builds the patched copy and runs
        signoff's LVS on it.
-     - The patched copy matches its patched netlist in LVS.
-       ``cc_half_open_gbw`` is caught at 20.0 MHz at ff_cold.
-       ``cc_half_open_pm`` can't be caught while the phase margin misses
-       without it, and is listed as ``opamp:faults:cc_half_open_pm``.
+     - Covered. The patched copy matches its patched netlist in LVS. At
+       commit 6b2c323 ``cc_half_open_gbw`` is caught at 19.8 MHz at ff_cold
+       and ``cc_half_open_pm`` at 38.1 deg at ff_hot. At commit 424f0cb the
+       phase margin missed without the fault, and ``cc_half_open_pm`` was
+       listed until the re-sizing.
    * - 17
      - A quarter of M6's width must lie on the 5 nm grid, and the smaller
        cell moves M6's gate pad and drain bus, so a route to a fixed point
        would open M6's gate.
      - medium
-     - The patch cuts M6 from 1.7 to 0.425 um, on the grid. Every instance
-       is placed from its cell's extent and every route ends on the pin that
-       the primitive reports.
+     - The patch cuts M6 to a quarter of its width on the grid, 1.85 to
+       0.46 um at the committed sizes. Every instance is placed from its
+       cell's extent and every route ends on the pin that the primitive
+       reports.
      - ``tests/test_opamp_layout.py`` builds the patched copy and runs
        signoff's LVS on it.
-     - The patched copy builds and matches its patched netlist. The fault is
-       listed as ``opamp:faults:m6_quarter_width`` while the phase margin
-       misses without it.
+     - Covered. The patched copy builds and matches its patched netlist. At
+       commit 6b2c323 the fault is caught at 52.2 deg at ff_hot.
    * - 18
      - M7's gate is driven only through the floating source and carries
        about 90 fF of gate. The plan's wiring budgets came from the
@@ -334,12 +343,15 @@ of 21 to 25 below are the project's own. The runs named are at commit
      - medium
      - ``gusla wiring-budget`` set each node's budget on the committed
        netlist before routing. MB1, MB2 and M8 stand against M7's gate pad.
-       The loop model gains the pole in release 0.3's second part.
+       The loop model holds the pole at M7's gate, and the floating source
+       carries four units so that the pole stays far above the unity-gain
+       frequency.
      - The wiring budget table and ``gusla nodes`` in the op-amp guide, and
        the loop bench at ff_cold and ff_hot on the extracted block.
-     - Open. G7 holds 24.2 fF against a budget of 20 fF, most of it inside
-       M7. The phase margin is 59.83 deg at ff_hot on the extracted block,
-       listed as ``opamp:spec:phase_margin``.
+     - Covered. At commit 424f0cb G7 held 24.2 fF against a budget of
+       20 fF and the phase margin missed with 59.83 deg at ff_hot. After the
+       re-sizing G7 holds 26.9 fF against 30 fF, and the phase margin is
+       70.5 deg at ff_hot and 68.3 deg at the crossings (commit 6b2c323).
    * - 19
      - The damage scripts edited only a top cell's own shapes and
        ``gusla check`` classified only top cells, so on the block both
@@ -360,7 +372,10 @@ of 21 to 25 below are the project's own. The runs named are at commit
      - The sweep gains every cell of the op-amp, written from the sizes file.
      - ``res_ratio``, ``mirror_ratio`` and ``pair_balance`` on the block's
        cells.
-     - Comes with release 0.3's second part.
+     - Covered. ``gusla sweep-cells`` writes the block's cells into the
+       sweep, and at the sizes of commit 6b2c323 the 36-strip array
+       ``res_w1p41_l10p5_rz6_rb30_d1``, the pair and the mirror met their
+       rows in a scratch run of signoff on the new cells. The rows run in CI.
    * - 21
      - Once the layout is named, a fault is judged on its extracted row, and
        counts no catch on a row that fails without it. A fault build that
@@ -369,8 +384,8 @@ of 21 to 25 below are the project's own. The runs named are at commit
      - Each fault's build remakes the layout as well, because ``gusla
        build`` writes both views. A fault whose row fails is listed.
      - The op-amp's ``[[fault]]`` entries.
-     - ``cc_half_open_gbw``, ``rz_shorted`` and both block deletions are
-       caught. ``m6_quarter_width`` and ``cc_half_open_pm`` are listed.
+     - Covered. At commit 6b2c323 all six faults are caught. At commit
+       424f0cb ``m6_quarter_width`` and ``cc_half_open_pm`` were listed.
    * - 22
      - Naming the layout removes every ``/schematic`` item and computes the
        figure of merit, so their pending rows would fail CI.
@@ -388,8 +403,9 @@ of 21 to 25 below are the project's own. The runs named are at commit
        instance counts come from the netlist as well as by hand, and after a
        re-sizing the patch is remade and every fault run again.
      - ``tests/test_check_block.py``, ``tests/test_opamp_layout.py``
-     - Covered for the committed sizes. The remaking after a re-sizing
-       comes with release 0.3's second part.
+     - Covered. After the re-sizing of commit 18115c7 the M6 patch was
+       remade, the counts checked and every fault run again, and the block
+       faults' text no longer names a cell.
    * - 24
      - The node report was asked against budgets that the budget run did not
        set, and an extraction with wire resistance names a net's pieces
@@ -406,5 +422,6 @@ of 21 to 25 below are the project's own. The runs named are at commit
      - low
      - ``gusla nodes`` came with the first layout task.
      - ``gusla nodes`` on the extracted block, in the op-amp guide.
-     - Covered. The report shows G6, G7, LOAD, CZ and OUT over their
-       budgets, named in the op-amp guide.
+     - Covered. At commit 210f875 TAIL, G6, G7 and LOAD are within their
+       budgets. CZ and OUT are over, as the op-amp guide explains: 47 fF of
+       CZ's is Cc's own, and OUT lies within the sizing's 100 fF.

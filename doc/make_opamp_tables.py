@@ -3,13 +3,13 @@
 """Write the op-amp guide's generated tables.
 
     python doc/make_opamp_tables.py devices
-    python doc/make_opamp_tables.py figures --values build/signoff/opamp/spec/values.csv --run "commit abc1234, signoff run signoff/opamp.toml"
-    python doc/make_opamp_tables.py worst --values build/signoff/opamp/spec/values.csv --run "..." --out doc/opamp_worst.rst
+    python doc/make_opamp_tables.py figures --netlist layout --values build/signoff/opamp/spec/values.csv --run "commit abc1234, signoff run signoff/opamp.toml" --out doc/opamp_figures_extracted.rst
+    python doc/make_opamp_tables.py worst --values build/signoff/opamp/spec/values.csv --run "..." --out doc/opamp_worst_extracted.rst
     python doc/make_opamp_tables.py compare --schematic S.csv --layout E.csv --schematic-run "..." --layout-run "..." --out doc/opamp_compare.rst
-    python doc/make_opamp_tables.py figures --config signoff/opamp_crossings.toml --values build/signoff/opamp_crossings/spec/values.csv --run "..." --out doc/opamp_crossings.rst
+    python doc/make_opamp_tables.py figures --config signoff/opamp_crossings.toml --netlist layout --values build/signoff/opamp_crossings/spec/values.csv --run "..." --out doc/opamp_crossings.rst
 
-devices writes doc/opamp_devices.rst from the committed sizes file. figures writes
-doc/opamp_figures.rst from the values.csv that signoff run leaves, one row per corner, or with
+devices writes doc/opamp_devices.rst from the committed sizes file. figures writes a table
+from the values.csv that signoff run leaves, one row per corner, or with
 --config a table of that configuration's corners, and with --netlist layout from the extracted
 layout's items. compare writes each figure of a schematic run beside an extracted run's. worst
 writes the worst value of each row over the corners, with the worst phase margin and the least
@@ -26,7 +26,6 @@ from gusla import report
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "gusla" / "blocks" / "opamp_sizes.toml"
 DEVICES = ROOT / "doc" / "opamp_devices.rst"
-FIGURES = ROOT / "doc" / "opamp_figures.rst"
 
 # Name the figures of the binding rows, with the condition of each column, in the guide's order
 COLUMNS = [("dc_gain", "", "DC gain dB"), ("gbw", "", "GBW MHz"), ("phase_margin", "", "PM deg"),
@@ -176,7 +175,7 @@ def main(argv=None):
                          "(default the seven corners of signoff/opamp.toml)")
     figures.add_argument("--netlist", choices=("schematic", "layout"), default="schematic",
                          help="read the items of the schematic or of the extracted layout (default schematic)")
-    figures.add_argument("--out", default=str(FIGURES))
+    figures.add_argument("--out", required=True)
     compare = commands.add_parser("compare", help="write each figure on the schematic beside the extracted layout's")
     compare.add_argument("--schematic", required=True, help="values.csv of a run on the schematic")
     compare.add_argument("--layout", required=True, help="values.csv of a run on the extracted layout")

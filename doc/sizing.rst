@@ -164,12 +164,12 @@ op-amp's guide gives the budget.
 
    * - Step
      - What sets it
-     - Binding corner at commit 8746a62
+     - Binding corner at commit 18115c7
    * - Cc
      - 0.2 CL in four square MIM units, which the class-AB stage's Gm2 allows
      -
    * - I5 = 8 Ib
-     - slew rate 15 % above its limit at the weakest bias current, with 60 fF
+     - slew rate 25 % above its limit at the weakest bias current, with 60 fF
        of wiring and a fifth of the pair's gate capacitance on the tail node
      - ff_cold_high_rc
    * - gm1 and the pair's width
@@ -189,14 +189,28 @@ op-amp's guide gives the budget.
      - p2 at the lesson's need for 55 deg with no cancellation, and 65 deg or
        more with Rz, at every corner
      - ss_hot_low_rc
-   * - Rz = (1 + CL/Cc)/Gm2
-     - six res_high_po units; Rb in whole units of the same array
+   * - Rz = 1.6 (1 + CL/Cc)/Gm2
+     - six res_high_po units, their zero near the unity-gain frequency; Rb in
+       whole units of the same array
      -
 
 The phase margin comes from a small-signal loop model at each corner: the
 dominant pole, p2 and the Rz zero of the Miller stage with the gate capacitance
 of M6 and M7, the Rz pole with that capacitance, the mirror's pole and zero,
-and the pair's zero in the right half plane.
+the pair's zero in the right half plane, and the pole at M7's gate. The
+floating source alone drives M7's gate, so M7's share of Gm2 lags with a pole
+at the floating source's gm over M7's gate capacitance and its wiring, and a
+zero where Gm2 is whole again, at that pole times Gm2 over gm6. With two
+units through the floating source that pole sat near 35 MHz at ff_hot against
+a unity-gain frequency of 9 MHz. The floating source now carries four, two
+through each of MB1 and MB2.
+
+Rz is 1.6 times the reference's (1 + CL/Cc)/Gm2, which would about cancel p2,
+so that its zero lies near the unity-gain frequency, where its lead pays for
+the poles of the mirror, the pair, M7's gate and Rz itself. Of 1.0, 1.2, 1.4
+and 1.6, each raised the worst predicted phase margin, from 59.7 to 65.9 deg
+at ss_hot_low_rc, and 1.8 asked for units longer than the strips while the
+output search starts small.
 
 ``gusla size`` refuses to write the sizes file when a predicted figure misses a
 limit of the specification, and names each miss. It also builds each sized
@@ -214,9 +228,10 @@ entries. An integer bound reads as the same float.
 Predicted figures
 -----------------
 
-``gusla size`` printed these at commit e2c16f5. GBW is gm1/(2 pi Cc), with the
+``gusla size`` printed these at commit 210f875. GBW is gm1/(2 pi Cc), with the
 kit's Cc and 4.8 % more for wiring, which the extracted 10 um unit of the MIM
-bench showed.
+bench showed. The phase margin counts the parasitics that the layout adds
+(see below).
 
 .. list-table::
    :header-rows: 1
@@ -229,85 +244,85 @@ bench showed.
      - Phase margin, deg
      - DC gain, dB
    * - tt
-     - 1.35
-     - 8.66
-     - 9.75
-     - 39.4
-     - 78.1
-     - 85.5
+     - 1.45
+     - 8.21
+     - 10.06
+     - 50.9
+     - 75.4
+     - 90.2
    * - tt_cold
-     - 1.13
-     - 8.92
-     - 8.13
-     - 33.0
-     - 79.2
-     - 88.3
+     - 1.24
+     - 8.57
+     - 8.64
+     - 43.8
+     - 77.1
+     - 93.1
    * - tt_hot
-     - 1.63
-     - 8.22
-     - 11.77
-     - 47.5
-     - 77.0
-     - 82.0
+     - 1.66
+     - 7.68
+     - 11.52
+     - 58.2
+     - 73.2
+     - 86.0
    * - ss_cold
-     - 0.97
-     - 7.04
-     - 6.22
-     - 28.5
-     - 83.3
-     - 88.7
+     - 1.06
+     - 6.77
+     - 6.58
+     - 37.4
+     - 82.6
+     - 93.6
    * - ss_hot
-     - 1.40
-     - 6.50
-     - 8.98
-     - 40.8
-     - 81.1
-     - 82.7
-   * - ff_cold
-     - 1.37
-     - 11.67
-     - 11.18
-     - 40.0
-     - 74.7
-     - 87.6
-   * - ff_hot
-     - 1.99
-     - 10.74
-     - 16.26
-     - 57.8
-     - 72.5
-     - 81.1
-   * - ss_cold_low_rc
-     - 1.48
-     - 11.64
-     - 12.09
-     - 43.2
-     - 75.2
+     - 1.41
+     - 6.08
+     - 8.74
+     - 49.5
+     - 78.7
      - 87.0
+   * - ff_cold
+     - 1.52
+     - 11.19
+     - 11.97
+     - 53.7
+     - 71.1
+     - 92.3
+   * - ff_hot
+     - 2.04
+     - 10.03
+     - 16.04
+     - 71.7
+     - 67.3
+     - 84.3
+   * - ss_cold_low_rc
+     - 1.59
+     - 11.04
+     - 12.45
+     - 55.8
+     - 70.9
+     - 91.8
    * - ss_hot_low_rc
-     - 2.13
-     - 10.69
-     - 17.48
-     - 62.1
-     - 72.8
-     - 80.3
+     - 2.14
+     - 9.93
+     - 16.81
+     - 75.2
+     - 67.1
+     - 83.3
    * - ff_cold_high_rc
-     - 0.91
-     - 7.05
-     - 5.84
-     - 26.8
-     - 82.9
-     - 89.1
+     - 1.03
+     - 6.87
+     - 6.39
+     - 36.4
+     - 82.7
+     - 93.9
    * - ff_hot_high_rc
-     - 1.33
-     - 6.51
-     - 8.49
-     - 38.7
-     - 80.9
-     - 83.1
+     - 1.36
+     - 6.13
+     - 8.44
+     - 47.8
+     - 78.9
+     - 87.5
 
 The two 3.0 V crossings predict the same figures as ss_cold and ff_hot, but
-leave the tail device 0.25 V at ss_cold_3v0, against its VDS(sat) of 0.13 V.
+leave the tail device 0.22 V at ss_cold_3v0, against its VDS(sat) of 0.13 V.
 
 How far to trust them
 ---------------------
@@ -320,24 +335,35 @@ How far to trust them
   the table of the nearest VDS.
 - The mirror ratios are taken as exact, and the output current as N Ib from
   the translinear loops.
-- The model has no pole at the gate of M7, which the floating current source
-  drives. The benches of the op-amp show its effect.
+- The model holds the pole at M7's gate. At commit 18115c7 it predicted
+  75.4 deg of phase margin at tt and 67.3 deg at ff_hot, against 76.2 and
+  70.5 deg on the extracted layout (the op-amp guide, section Extracted
+  figures) and 82.4 and 76.1 deg on the schematic. Before, without that pole
+  and with the smaller allowances below, it predicted 67.1 deg at ff_hot for
+  the first layout, which measured 59.8 deg.
 - The loop holds the pair's zero in the right half plane at gm1/(0.4 Cgg),
   from the 40/60 charge partition of the kit's models. At commit 8746a62 it
   predicted 73.9 deg of phase margin at tt against 72.2 deg measured.
 - ``gusla size`` prints the offset budget at tt by device group, from the
   kit's ``sw_mm_vth0`` and each group's gm over gm1. At commit 8746a62 it gave
   2.59 mV against 2.76 mV from 300 mismatch samples.
-- The parasitics are estimates: 60 fF on the tail node, 40 fF of wiring at
-  the gates of M6 and M7, 20 fF at the mirror and 50 fF at the output.
+- The parasitics are allowances from the first extracted layout, at commit
+  424f0cb, which held 23 fF on the tail node, 36 fF on G6, 24 fF on G7,
+  30 fF on the mirror's diode node and 87 fF on OUT. The sizing allows 60,
+  45, 30, 35 and 100 fF, and ``gusla nodes`` holds the layout to budgets within
+  them.
+- The rising slew came out 7 % under the prediction on the schematic and
+  another 7 % under on the extracted layout, at ff_cold_high_rc with the old
+  margin of 15 %. The margin is 25 % now.
 - The start-up's pull-up is five pieces of 0.42 by 20 um in series, because
   the kit's models end at L 20.2 um. Its current is scaled from the L 4 um
   table by 4/L for L 100 um. Against the pull-up deck of
   ``tests/test_sizing.py`` at tt, this lies 7 % low, and the L 20 um table
   scaled by 1/5 would lie 11 % low.
-- The worst predicted phase margin is 66.8 deg at ss_hot_low_rc, where the
-  target binds. The load mirror's pole and zero and the pair's zero cap it
-  near 66 deg whatever the output current.
+- The worst predicted phase margin is 67.1 deg at ss_hot_low_rc, where the
+  target binds. More output current no longer raises it, since M7's gate
+  grows while the floating source's gm stays, so the floating source's
+  current and Rz's lead set it.
 
 Tests
 -----
@@ -362,6 +388,8 @@ Tests
        of the MIM unit and the resistor, one ngspice run at ss_hot
    * - ``tests/test_sizing.py``
      - worst-corner choices in both orders, each miss just past its limit, the
-       loop model against a two-pole loop solved by hand, the committed sizes
-       against a fresh run, the same sizes with the corners reversed, the
-       predictions at tt by hand, and the bias core against ngspice
+       loop model against a two-pole loop solved by hand with and without the
+       pole at M7's gate, the committed sizes against a fresh run, the same
+       sizes with the corners reversed, the predictions at tt by hand, M7's
+       gate pole among them, the bias core against ngspice, and garbled limits
+       files refused with the row and key named

@@ -165,7 +165,7 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 
 ## Op-amp
 
-`gusla build` also writes the op-amp's netlist, the subcircuit `opamp` with the ports `VDD VSS INP INN OUT`, to `build/spice/opamp.spice`, and its layout to `build/gds/opamp.gds`, both from the committed sizes file. Its devices are instances of the primitives, and its constant-gm bias generator is the subcircuit `cgm_bias`. The layout's top cell holds one instance of every primitive cell that the netlist calls and the wiring between them, which `gusla/route.py` draws. `make` also sizes the op-amp again into `build/sizes/opamp_sizes.toml`, and the sign-off holds the committed sizes file to it. doc/opamp.rst describes the circuit, its devices and its measured figures.
+`gusla build` also writes the op-amp's netlist, the subcircuit `opamp` with the ports `VDD VSS INP INN OUT`, to `build/spice/opamp.spice`, its layout to `build/gds/opamp.gds` and its LEF to `build/lef/opamp.lef`, all from the committed sizes file. Its devices are instances of the primitives, and its constant-gm bias generator is the subcircuit `cgm_bias`. The layout's top cell holds one instance of every primitive cell that the netlist calls and the wiring between them, which `gusla/route.py` draws. `make` also sizes the op-amp again into `build/sizes/opamp_sizes.toml`, and the sign-off holds the committed sizes file to it. doc/opamp.rst describes the circuit, its devices and its measured figures.
 
 | Command | What it does |
 |---|---|
@@ -174,7 +174,7 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 | `signoff run signoff/opamp.toml` | runs DRC, LVS and extraction on the op-amp's layout and its benches on the extracted netlist at the seven corners of the specification, holds them to its limits and plants its six faults |
 | `.venv/bin/gusla nodes` | prints the capacitance of each node of the wiring budget in `build/extracted/opamp.spice`, which `signoff extract signoff/opamp.toml opamp` writes, against its budget |
 | `.venv/bin/gusla report` | prints the worst value of each row over the corners of the last sign-off run, with the worst phase margin and the least swing |
-| `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows at the crossings of the specification's ranges, outside CI |
+| `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows on the extracted layout at the crossings of the specification's ranges, outside CI |
 | `make mc` | runs the offset bench on 300 mismatch samples outside CI and writes `doc/offset_mc.md` |
 | `make offset-budget` | puts 1 mV on each device's gate in turn, runs the offset bench at tt and prints each device's share of the offset sigma |
 | `make supply-paths` | moves one group of instances at a time onto a rippled supply and prints each group's part of the supply rejection at 1 kHz |
@@ -197,4 +197,4 @@ The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from
 
 The first five benches feed the binding rows. The last four feed the stretch rows, which signoff prints and which gate nothing. An unmet stretch row is listed in `signoff/pending` as `gusla:stretch:ROW`.
 
-On the extracted layout every binding row but the phase margin is met, so that row and the two faults that it leaves unjudged stay open in `signoff/pending`, and `signoff run signoff/opamp.toml` ends with SIGNOFF OPEN.
+On the extracted layout every binding row is met at the seven corners and every fault is caught, so `signoff run signoff/opamp.toml` ends with SIGNOFF PASS. Only its stretch rows for offset and noise stay listed in `signoff/pending`, where they gate nothing.
