@@ -141,3 +141,18 @@ def test_compare_table_sets_each_schematic_figure_beside_the_layout_one(tmp_path
     assert typical == ["tt"] + [f"{number}.5 / {number}.5" for number in range(1, width)]
     with pytest.raises(tables.TableError, match="no value of dc_gain at tt"):
         tables.compare_text(schematic, values_csv(tmp_path), "a", "b")
+
+
+def test_compare_table_of_the_stretch_rows(tmp_path):
+    lines = ["row,where,value,unit,netlist"]
+    number = 0
+    for corner in tables.CORNERS:
+        for name, _, _ in tables.STRETCH_COLUMNS:
+            number += 1
+            lines += [f"{name},{corner},{number},x,schematic", f"{name},{corner},{number + 100},x,layout"]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    text = tables.compare_text(path, path, "a", "b", columns=tables.STRETCH_COLUMNS)
+    cells = [found.group(1) for found in re.finditer(r"^\s*(?:\* )?- (.*)$", text, re.M)]
+    width = len(tables.STRETCH_COLUMNS) + 1
+    assert cells[width:2 * width] == ["tt", "1 / 101", "2 / 102", "3 / 103", "4 / 104"]
