@@ -162,6 +162,15 @@ def mim_deck(arrays, cases):
     reference = {key: next(number for cell, _, _, number in instances if cell is unit)
                  for key, unit in units.items()}
     lines += ["", ".control", f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}"]
+
+    # Read every capacitance before any error, since a unit array may follow the arrays that it serves
+    lines += ["", "* Read every capacitor"]
+    for cell, name, count, number in instances:
+        lines += [
+            f"let capacitance_{number} = mag(i(vsense_{number}))/({2 * math.pi * MIM_FREQUENCY:.10g})",
+            f"let femtofarads_{number} = 1e15*capacitance_{number}",
+            f"echo {cell.name}: {name} $&femtofarads_{number} fF in {count} unit{'s' if count > 1 else ''}",
+        ]
     for array in arrays:
         unit = reference[(array.w, array.l)]
         errors = []
@@ -169,12 +178,7 @@ def mim_deck(arrays, cases):
         for cell, name, count, number in instances:
             if cell is not array:
                 continue
-            lines += [
-                f"let capacitance_{number} = mag(i(vsense_{number}))/({2 * math.pi * MIM_FREQUENCY:.10g})",
-                f"let femtofarads_{number} = 1e15*capacitance_{number}",
-                f"echo {array.name}: {name} $&femtofarads_{number} fF in {count} unit{'s' if count > 1 else ''}",
-                f"let error_{number} = 100*abs(capacitance_{number}/({count}*capacitance_{unit}) - 1)",
-            ]
+            lines.append(f"let error_{number} = 100*abs(capacitance_{number}/({count}*capacitance_{unit}) - 1)")
             errors.append(f"error_{number}")
         lines += worst_lines(errors)
     lines += [".endc", "", ".end"]

@@ -66,7 +66,7 @@ def opamp_cells(sizes):
     found = []
     for cls in TABLES:
         for cell in (cell for cell in cells if type(cell) is cls):
-            # Put the unit first, because the MIM bench reads an array's unit before the array
+            # Put the unit beside the array that the MIM bench compares with it
             if isinstance(cell, MimArray) and (cell.rows, cell.columns) != (1, 1):
                 found.append((MimArray(cell.w, cell.l, 1, 1), f"Unit of {cell.name} for the MIM bench", False))
             found.append((cell, ", ".join(users[cell.name]), True))

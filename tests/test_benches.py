@@ -250,13 +250,17 @@ def test_mirror_just_past_the_limit_fails(tmp_path):
     assert value > maximum
 
 
-def test_mim_bench_reads_an_open_unit(tmp_path):
-    print("running the MIM bench on a 2 x 2 array with one top plate open, expecting 0 % and 25 %")
+@pytest.mark.parametrize("unit_first", [True, False])
+def test_mim_bench_reads_an_open_unit(tmp_path, unit_first):
+    print(f"running the MIM bench on a 2 x 2 array with one top plate open, its unit array "
+          f"{'before' if unit_first else 'after'} it, expecting 0 % and 25 %")
+    arrays = MIM_SWEEP if unit_first else MIM_SWEEP.removeprefix(MIM_UNIT) + "\n" + MIM_UNIT
     values, log = bench_figures(tmp_path, "mim", MODELS / "mim_one_open.spice", "ratio_error_pct",
-                                TEST_SWEEP + MIM_SWEEP + RESISTOR_SWEEP)
+                                TEST_SWEEP + arrays + RESISTOR_SWEEP)
     assert len(values) == 2, log
-    assert values[0] == pytest.approx(0, abs=1e-6)
-    assert values[1] == pytest.approx(25, rel=1e-4)
+    unit, array = values if unit_first else values[::-1]
+    assert unit == pytest.approx(0, abs=1e-6)
+    assert array == pytest.approx(25, rel=1e-4)
 
 
 @pytest.mark.parametrize("counts, worse", [((3, 2), 50), ((2, 3), 50), ((4, 3), 25), ((3, 4), 25)])
