@@ -1,6 +1,5 @@
 # Op-amp sensitivity studies
 
-import cmath
 import csv
 import json
 import math
@@ -750,27 +749,32 @@ print out_im
 """
 
 
-def read_ripple(who, log):
-    """Return the output phasor that a supply run printed, or raise SensitivityError naming who."""
+def read_figures(who, log, names):
+    """Return {name: number} of figures that a run printed once each, or raise SensitivityError naming who."""
     log = Path(log)
     if not log.exists():
         raise SensitivityError(f"{who}: the run left no log {log}")
-    figures = {}
+    printed = {}
     for name, value in FIGURE_LINE.findall(log.read_text(errors="replace")):
-        figures.setdefault(name, []).append(value.strip())
-    parts = []
-    for name in ("out_re", "out_im"):
-        values = figures.get(name, [])
+        printed.setdefault(name, []).append(value.strip())
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
         if len(values) != 1:
             raise SensitivityError(f"{who}: the run printed {name} {len(values)} times, not once; see {log}")
         try:
-            parts.append(float(values[0]))
+            figures[name] = float(values[0])
         except ValueError:
             raise SensitivityError(f"{who}: {name} = {values[0]!r} is not a number; see {log}") from None
-    value = complex(*parts)
-    if not cmath.isfinite(value):
-        raise SensitivityError(f"{who}: the output {value} is not finite; see {log}")
-    return value
+        if not math.isfinite(figures[name]):
+            raise SensitivityError(f"{who}: {name} = {figures[name]} is not finite; see {log}")
+    return figures
+
+
+def read_ripple(who, log):
+    """Return the output phasor that a supply run printed, or raise SensitivityError naming who."""
+    parts = read_figures(who, log, ("out_re", "out_im"))
+    return complex(parts["out_re"], parts["out_im"])
 
 
 def below_ripple_db(value):

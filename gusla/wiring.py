@@ -1,7 +1,6 @@
 # Op-amp wiring budgets study
 
 import csv
-import math
 import sys
 import time
 from dataclasses import dataclass
@@ -10,8 +9,8 @@ from pathlib import Path
 
 from gusla.blocks.netlist import SizesError
 from gusla.blocks.wiring import NODES
-from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, FIGURE_LINE, InputError, Netlist, SensitivityError, collect,
-                               limit_corners, print_rows, read_project, run_signoff, scratch_config, study_netlist)
+from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, InputError, Netlist, SensitivityError, collect, limit_corners,
+                               print_rows, read_figures, read_project, run_signoff, scratch_config, study_netlist)
 
 # Run the benches of the rows that wiring moves, with the figures that each prints
 BENCH_FIGURES = {"loop": ("dc_gain_db", "gbw_mhz", "pm_deg"), "step": ("slew_rise_v_per_us", "slew_fall_v_per_us")}
@@ -123,28 +122,6 @@ def wiring_netlist(text, block, added):
         lines.append(f"{name} {net} VSS {capacitance:g}f")
     netlist.lines[end:end] = lines
     return netlist.text()
-
-
-def read_figures(who, log, names):
-    """Return {name: number} of figures that a run printed once each, or raise SensitivityError naming who."""
-    log = Path(log)
-    if not log.exists():
-        raise SensitivityError(f"{who}: the run left no log {log}")
-    printed = {}
-    for name, value in FIGURE_LINE.findall(log.read_text(errors="replace")):
-        printed.setdefault(name, []).append(value.strip())
-    figures = {}
-    for name in names:
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise SensitivityError(f"{who}: the run printed {name} {len(values)} times, not once; see {log}")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise SensitivityError(f"{who}: {name} = {values[0]!r} is not a number; see {log}") from None
-        if not math.isfinite(figures[name]):
-            raise SensitivityError(f"{who}: {name} = {figures[name]} is not finite; see {log}")
-    return figures
 
 
 def run_case(who, netlist_text, bench, deck, folder, corners, root, project_config):

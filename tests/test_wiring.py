@@ -9,10 +9,9 @@ from gusla import wiring
 from gusla.blocks.opamp import Opamp, write_netlist
 from gusla.blocks.wiring import NODES, Node
 from gusla.cli import main
-from gusla.sensitivity import InputError, SensitivityError
+from gusla.sensitivity import InputError, SensitivityError, read_figures
 from gusla.sizing import opamp as sizing
-from gusla.wiring import (Row, bench_rows, failures, proposed_budgets, read_figures, run_case, supported,
-                          wiring_netlist)
+from gusla.wiring import Row, bench_rows, failures, proposed_budgets, run_case, supported, wiring_netlist
 from tests.conftest import ROOT
 
 SIZES = ROOT / "gusla" / "blocks" / "opamp_sizes.toml"
