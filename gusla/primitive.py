@@ -215,6 +215,43 @@ def gds_bytes(layout):
 LEF_LAYERS = {tech.LI1: "li1", tech.MET1: "met1", tech.MET2: "met2", tech.MET3: "met3", tech.MET4: "met4"}
 
 
+def lef_text(name, ports, outline, pins, obstructions, uses=None):
+    """Return a LEF macro of a cell whose outline starts at the origin.
+
+    pins holds (port, layer, box) and obstructions {layer: [box]}, in um. uses names the LEF use
+    of a supply port (POWER, GROUND), every other port being a signal.
+    """
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
+             f"MACRO {name}",
+             "  CLASS BLOCK ;",
+             f"  FOREIGN {name} 0 0 ;",
+             "  ORIGIN 0 0 ;",
+             f"  SIZE {outline.width:.3f} BY {outline.height:.3f} ;"]
+
+    # Write the pins in port order
+    for port in ports:
+        found = [(layer, box) for pin_port, layer, box in pins if pin_port == port]
+        if not found:
+            raise ValueError(f"{name}: no pin drawn for port {port}")
+        lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {(uses or {}).get(port, 'SIGNAL')} ;", "    PORT"]
+        for layer, box in found:
+            lines += [f"      LAYER {LEF_LAYERS[layer]} ;",
+                      f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"]
+        lines += ["    END", f"  END {port}"]
+
+    # Write the obstructions layer by layer
+    lines.append("  OBS")
+    for layer in LEF_LAYERS:
+        boxes = obstructions.get(layer, [])
+        if not boxes:
+            continue
+        lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
+        for box in sorted(boxes, key=lambda found: (found.bottom, found.left, found.top, found.right)):
+            lines.append(f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;")
+    lines += ["  END", f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
 @dataclass(frozen=True)
 class Primitive:
     """One layout primitive: a single description writes its SPICE, GDS and LEF views."""
@@ -261,33 +298,10 @@ class Primitive:
     def lef(self):
         """Return the LEF abstract: the outline, the pins and every shape on li1 to met4."""
         drawing = self.drawing()
-        outline = drawing.extent()
-        lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;',
-                 f"MACRO {self.name}",
-                 "  CLASS BLOCK ;",
-                 f"  FOREIGN {self.name} 0 0 ;",
-                 "  ORIGIN 0 0 ;",
-                 f"  SIZE {outline.width:.3f} BY {outline.height:.3f} ;"]
-        pinned = set()
-        for port in self.ports:
-            lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
-            for name, layer, box in drawing.pins:
-                if name != port:
-                    continue
-                pinned.add((layer, box))
-                lines += [f"      LAYER {LEF_LAYERS[layer]} ;",
-                          f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"]
-            lines += ["    END", f"  END {port}"]
-        lines.append("  OBS")
-        for layer in LEF_LAYERS:
-            boxes = [box for box in drawing.shapes.get(layer, []) if (layer, box) not in pinned]
-            if not boxes:
-                continue
-            lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
-            for box in sorted(boxes, key=lambda found: (found.bottom, found.left, found.top, found.right)):
-                lines.append(f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;")
-        lines += ["  END", f"END {self.name}", "", "END LIBRARY"]
-        return "\n".join(lines) + "\n"
+        pinned = {(layer, box) for _, layer, box in drawing.pins}
+        obstructions = {layer: [box for box in drawing.shapes.get(layer, []) if (layer, box) not in pinned]
+                        for layer in LEF_LAYERS}
+        return lef_text(self.name, self.ports, drawing.extent(), drawing.pins, obstructions)
 
     def write(self, build):
         """Write the SPICE, GDS and LEF views under a build folder."""

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from gusla import tech
-from gusla.primitive import LEF_LAYERS, Box, gds_bytes, write_drawing
+from gusla.primitive import LEF_LAYERS, Box, box_in_units, gds_bytes, lef_text, write_drawing
 
 # Name each instance in the GDS by the property that Magic reads as an instance's name
 INSTANCE_NAME = 61
@@ -131,8 +131,7 @@ def block_gds(name, placements, drawing):
 def block_lef(name, ports, outline, pins, gds, uses=None):
     """Return the LEF abstract of a block from its GDS bytes.
 
-    Each port's pin rectangles come from the block's drawing, and uses names the LEF use of a
-    supply port (POWER, GROUND), every other port being a signal. Every other shape on li1 to met4,
+    Each port's pin rectangles come from the block's drawing. Every other shape on li1 to met4,
     in the cells and the wiring alike, becomes an obstruction, cut into rectangles.
     """
     layout = kdb.Layout()
@@ -141,43 +140,19 @@ def block_lef(name, ports, outline, pins, gds, uses=None):
         path.write_bytes(gds)
         layout.read(str(path))
     top = layout.cell(name)
-    scale = layout.dbu
-    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}", "  CLASS BLOCK ;",
-             f"  FOREIGN {name} 0 0 ;", f"  ORIGIN {-outline.left:.3f} {-outline.bottom:.3f} ;",
-             f"  SIZE {outline.width:.3f} BY {outline.height:.3f} ;"]
+    scale = 1 / layout.dbu
 
-    # Write the pins in port order
+    # Obstruct all metal but the pins, flattened through the cells
     pinned = {}
-    for port in ports:
-        use = (uses or {}).get(port, "SIGNAL")
-        lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
-        found = [(layer, box) for pin_port, layer, box in pins if pin_port == port]
-        if not found:
-            raise ValueError(f"{name}: no pin drawn for port {port}")
-        for layer, box in found:
-            pinned.setdefault(layer, kdb.Region()).insert(box_in_dbu(box, scale))
-            lines += [f"      LAYER {LEF_LAYERS[layer]} ;",
-                      f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"]
-        lines += ["    END", f"  END {port}"]
-
-    # Obstruct the rest of the metal, flattened through the cells
-    lines.append("  OBS")
-    for layer, lef_name in LEF_LAYERS.items():
+    for _, layer, box in pins:
+        pinned.setdefault(layer, kdb.Region()).insert(box_in_units(box, scale))
+    obstructions = {}
+    for layer in LEF_LAYERS:
         index = layout.find_layer(*layer)
         if index is None:
             continue
         region = kdb.Region(top.begin_shapes_rec(index)).merged() - pinned.get(layer, kdb.Region())
-        boxes = sorted(polygon.bbox() for polygon in region.decompose_trapezoids_to_region().each())
-        if not boxes:
-            continue
-        lines.append(f"    LAYER {lef_name} ;")
-        for box in sorted(boxes, key=lambda found: (found.bottom, found.left, found.top, found.right)):
-            lines.append(f"      RECT {box.left * scale:.3f} {box.bottom * scale:.3f} {box.right * scale:.3f} "
-                         f"{box.top * scale:.3f} ;")
-    lines += ["  END", f"END {name}", "", "END LIBRARY"]
-    return "\n".join(lines) + "\n"
-
-
-def box_in_dbu(box, dbu):
-    """Return a box in um as a klayout.db box in database units."""
-    return kdb.Box(round(box.left / dbu), round(box.bottom / dbu), round(box.right / dbu), round(box.top / dbu))
+        obstructions[layer] = [Box(found.left / scale, found.bottom / scale, found.right / scale, found.top / scale)
+                               for found in (polygon.bbox() for polygon in
+                                             region.decompose_trapezoids_to_region().each())]
+    return lef_text(name, ports, outline, pins, obstructions, uses)
