@@ -22,19 +22,18 @@ def cell_drawing(cell):
     return cell.drawing()
 
 
-def flatten(block, prefix=""):
+def flatten(block, ports=None, path=None):
     """Return the primitive instances of a block and of the blocks inside it, their nets named in the top block.
 
-    A net inside a lower block that is not one of its ports is named INSTANCE/NET.
+    ports maps a lower block's ports to the nets outside it, and path is its instance's name. A net
+    inside a lower block that is not one of its ports is named PATH/NET.
     """
     found = []
     for instance in block.instances():
-        nets = tuple(instance.nets) if not prefix else tuple(
-            prefix[net] if net in prefix else f"{prefix['']}/{net}" for net in instance.nets)
+        nets = tuple(net if ports is None else ports.get(net, f"{path}/{net}") for net in instance.nets)
         if hasattr(instance.cell, "instances"):
-            inner = dict(zip(instance.cell.ports, nets))
-            inner[""] = instance.name if not prefix else f"{prefix['']}/{instance.name}"
-            found += flatten(instance.cell, inner)
+            inner_path = instance.name if path is None else f"{path}/{instance.name}"
+            found += flatten(instance.cell, dict(zip(instance.cell.ports, nets)), inner_path)
         else:
             found.append(type(instance)(instance.name, instance.cell, nets))
     return found
