@@ -18,7 +18,7 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 # Split a place into its corner and the rest: "ss_hot ramp=1u", "tt sample 3", "tt, sigma of 40 samples"
 PLACE = re.compile(r"^([^\s,]+),?\s*(.*)$")
-SAMPLE = re.compile(r"^sample (\d+)$")
+SAMPLE = re.compile(r"^(?:(.+) )?sample (\d+)$")
 STATISTIC = re.compile(r"^(\S+) of (\d+) samples$")
 
 # Hold signoff's statistic and the one worked from the run logs to the logs' six printed digits
@@ -445,10 +445,17 @@ def mismatch_summary(values_path, limits):
     check_known(values, limits)
 
     # Group the samples and statistics by row, corner and netlist
+    # Keep a sample's condition, such as a ramp, in its place, so that each condition is summarised apart
     groups = {}
     for value in values:
-        if SAMPLE.match(value.condition) or STATISTIC.match(value.condition):
-            groups.setdefault((value.row, value.corner, value.netlist), []).append(value)
+        sample = SAMPLE.match(value.condition)
+        if sample:
+            place = " ".join(filter(None, (value.corner, sample.group(1))))
+        elif STATISTIC.match(value.condition):
+            place = value.corner
+        else:
+            continue
+        groups.setdefault((value.row, place, value.netlist), []).append(value)
     if not groups:
         raise ReportError(f"{values_path}: no row measured on samples; run signoff sim with --samples")
 

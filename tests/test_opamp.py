@@ -187,7 +187,7 @@ def startup_config(folder, schematic):
 
 def start_up(config, corner):
     """Run the start-up deck at a corner with signoff sim and return its figures."""
-    done = subprocess.run(["signoff", "sim", str(config), "startup", "--corner", corner, "--schematic"],
+    done = subprocess.run(["signoff", "sim", str(config), "startup", "--corner", corner, "--schematic", "--samples", "0"],
                           capture_output=True, text=True, cwd=ROOT, timeout=600)
     print(done.stdout.strip().splitlines()[0] if done.stdout.strip() else done.stderr)
     log = ROOT / "build" / "signoff" / f"{config.stem}.sim.startup" / "spec" / "startup" / corner / "run.log"

@@ -34,7 +34,7 @@ def measured(tmp_path_factory):
     figures = {}
     for bench in ("loop", "step", "supply"):
         print(f"running {bench} at tt")
-        done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", "tt", "--schematic"],
+        done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", "tt", "--schematic", "--samples", "0"],
                               capture_output=True, text=True, cwd=ROOT, timeout=900)
         log = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / "tt" / "run.log"
         assert log.exists(), done.stdout + done.stderr

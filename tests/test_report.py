@@ -195,7 +195,7 @@ def table_rows(table):
     rows = {}
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        rows[cells[0]] = (cells[2], cells[4])
+        rows[cells[0], cells[1]] = (cells[2], cells[4])
     return rows
 
 
@@ -210,25 +210,51 @@ def test_real_run_matches_signoffs_table(tmp_path, capsys):
     limits, values = load(config, RUN / "values.csv", ROOT)
     table = table_rows(RUN / "table.md")
     for worst in worst_rows(values, limits):
-        printed, where = table[worst.spec.about]
+        printed, where = table[worst.spec.about, worst.spec.limit_text()]
         found = "not measured" if worst.value is None else f"{worst.value.value:.6g} at {worst.value.where}"
         print(f"{worst.spec.name}: {found}; signoff's table {printed or '-'} at {where or '-'}")
         if worst.value is None:
             assert printed == ""
         else:
             assert same_as_table(worst.value.value, printed) and worst.value.where == where
-    assert print_report(config, RUN / "values.csv") == 0
+    assert print_report(config, RUN / "values.csv") == 1
     output = capsys.readouterr().out
     print(output)
-    assert "worst phase margin: 69.9416 deg at ff_hot" in output
-    assert "least swing: 2.86788 V at ff_hot, set by the low side" in output
+    assert "worst phase margin: 70.4694 deg at ff_hot on the layout" in output
+    assert "least swing: 2.8782 V at ff_hot, set by the low side" in output
+    assert "gusla report: 2 binding rows missed: slew_rise_mismatch, supply_current_mismatch" in output
+
+
+# Read every mismatch row's samples of the recorded run: 40 at its corner for each place, and the misses that signoff counted
+def test_recorded_run_sample_rows():
+    limits = read_config(LIMITS)
+    values = read_values(RUN / "values.csv")
+    outside = {"slew_rise_mismatch": 6, "supply_current_mismatch": 5}
+    sampled = [spec for spec in limits.specs if spec.samples and not spec.statistic]
+    assert len(sampled) == 10
+    for spec in sampled:
+        found = [value for value in values if value.row == spec.name]
+        places = {}
+        for value in found:
+            words = value.condition.split()
+            assert words[-2] == "sample", f"{value.origin}: {value.where!r} names no sample"
+            places.setdefault(" ".join(words[:-2]), []).append(int(words[-1]))
+        missed = sum(1 for value in found if spec.margin(value.value) < 0)
+        print(f"{spec.name}: {len(found)} samples at {sorted({value.corner for value in found})}, "
+              f"places {sorted(places) or ['none']}, {missed} outside the limit")
+        assert {value.corner for value in found} == set(spec.corners)
+        assert all(sorted(numbers) == list(range(1, spec.samples + 1)) for numbers in places.values())
+        assert {value.netlist for value in found} == {"layout"}
+        assert missed == outside.get(spec.name, 0)
+    ramps = {value.condition.split()[0] for value in values if value.row == "power_up_mismatch"}
+    assert ramps == {"ramp=1u", "ramp=100u"}
 
 
 # Compare the worst phase margin with signoff's table after one run of the loop bench at the seven corners
 def test_worst_phase_margin_matches_signoff_run(tmp_path):
     config = write_config(tmp_path, "signoff/opamp.limits.toml", ["loop"])
     out = tmp_path / "sim"
-    command = ["signoff", "sim", str(config), "loop", "--schematic", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", str(config), "loop", "--schematic", "--samples", "0", "-j", "1", "--out", str(out)]
     print(f"running {' '.join(command)}")
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=600)
     print(done.stdout.strip())
@@ -237,7 +263,8 @@ def test_worst_phase_margin_matches_signoff_run(tmp_path):
     limits, values = load(config, out / "spec" / "values.csv", ROOT)
     assert {value.corner for value in values if value.row == "phase_margin"} == set(CORNERS)
     worst = worst_phase_margin(values)
-    printed, where = table_rows(out / "spec" / "table.md")[limits.spec("phase_margin").about]
+    spec = limits.spec("phase_margin")
+    printed, where = table_rows(out / "spec" / "table.md")[spec.about, spec.limit_text()]
     print(f"worst phase margin {worst.value:.6g} deg at {worst.where}; signoff's table {printed} at {where}")
     assert same_as_table(worst.value, printed) and worst.where == where
 
@@ -318,7 +345,12 @@ def test_mismatch_report_of_a_real_samples_run(tmp_path, capsys):
 # Summarise the 40 offset samples of the recorded op-amp run, whose row keeps only signoff's sigma
 def test_mismatch_summary_of_the_recorded_offset_run():
     print(f"mismatch summary of {RUN / 'values.csv'}")
-    (summary,) = mismatch_summary(RUN / "values.csv", read_config(LIMITS))
+    summaries = mismatch_summary(RUN / "values.csv", read_config(LIMITS))
+    places = sorted((item.spec.name, item.corner, item.count) for item in summaries)
+    print(f"  places {places}")
+    assert ("power_up_mismatch", "ss_hot ramp=100u", 40) in places and ("power_up_mismatch", "ss_hot ramp=1u", 40) in places
+    assert len(places) == 12
+    (summary,) = [item for item in summaries if item.spec.name == "offset_sigma"]
     found, name = summary.worst
     print(f"  {summary.spec.name}: {summary.count} samples, mean {summary.mean:.6g}, sigma {summary.sigma:.6g}, "
           f"signoff's {summary.statistic} {summary.stated:.6g}, worst {found:.6g} at {name}")
