@@ -10,7 +10,8 @@ Vss vss 0 0
 Eref ref 0 vdd 0 0.5
 
 * Set INP 20 mV above the reference
-* A live gain of 30 puts OUT 0.6 V above the reference, and a dead amplifier leaves it at the reference.
+* The control block moves INP to the reference for a second operating point, where a live gain of
+* 30 puts OUT 0.6 V lower, and puts it back before the transient.
 Vinp inp ref 20m
 
 * Close a non-inverting gain of 30
@@ -30,14 +31,23 @@ Xdut vdd vss inp inn out opamp
 * Find the operating point at the full supply
 op
 let operating = v(out)
-let expected = v(vdd)/2 + 0.6
-let operating_error = abs(operating - expected)
-echo "powerup: operating point $&operating V, $&expected V for a live gain of 30"
 
-* Keep the operating point and the liveness check for the transient's plot
+* Keep the operating point for the later plots
 set operating_v = "$&operating"
+
+* Find the second operating point with INP at the reference
+* Take it 20 mV below the first rather than above, so that with up to 9 mV of input offset both
+* points stay within 0.9 V of half the supply, inside the swing even at a 3.0 V supply.
+alter vinp dc = 0
+op
+let lower = v(out)
+alter vinp dc = 0.02
+
+* Judge the amplifier live when the output moves 0.6 V within 10 %
+let move = $operating_v - lower
+echo "powerup: operating points $operating_v V and $&lower V, so the output moves $&move V, 0.6 V for a live gain of 30"
 set alive = 0
-if operating_error <= 0.2
+if move >= 0.54 and move <= 0.66
   set alive = 1
 end
 
@@ -55,7 +65,7 @@ echo "powerup: output ends $&final_mv mV from its operating point"
 
 * Print the settle time only for a live amplifier that ends in the band
 if $alive = 0
-  echo "powerup: the operating point is more than 0.2 V from a live gain of 30, so settle_us is not printed"
+  echo "powerup: the output moves outside 0.54 V to 0.66 V between the operating points, so settle_us is not printed"
 else
   if final_error >= 0.02
     echo "powerup: the output ends outside the 20 mV band, so settle_us is not printed"

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from tests.conftest import ROOT, printed_figures
+from tests.conftest import ROOT, printed_figures, run_bench
 
 BENCH = ROOT / "benches" / "powerup.sp"
 MODELS = ROOT / "tests" / "benches"
@@ -23,9 +23,19 @@ TOLERANCE = 5e-3
 
 # Name the bench's reasons for printing no settle time
 REASONS = {
-    "operating_point": "the operating point is more than 0.2 V from a live gain of 30, so settle_us is not printed",
+    "gain": "the output moves outside 0.54 V to 0.66 V between the operating points, so settle_us is not printed",
     "end": "the output ends outside the 20 mV band, so settle_us is not printed",
 }
+
+# Match the bench's line of its two operating points
+OPERATING_POINTS = re.compile(r"^powerup: operating points (\S+) V and (\S+) V, so the output moves (\S+) V, ", re.M)
+
+
+def operating_points(log):
+    """Return the two operating points and the move between them that the bench printed."""
+    found = OPERATING_POINTS.findall(log)
+    assert len(found) == 1, f"the bench printed its operating points {len(found)} times"
+    return tuple(float(value) for value in found[0])
 
 
 def settle_by_hand(time_constant, ramp):
@@ -81,8 +91,9 @@ def test_late_excursion_is_seen(tmp_path, ramp):
 
 @pytest.mark.parametrize("ramp", RAMPS)
 @pytest.mark.parametrize("model, reason", [
-    ("opamp_dead_rail.spice", "operating_point"),
-    ("opamp_dead_open.spice", "operating_point"),
+    ("opamp_dead_rail.spice", "gain"),
+    ("opamp_dead_open.spice", "gain"),
+    ("opamp_dead_buffer.spice", "gain"),
     ("opamp_dead_latch.spice", "end"),
     ("opamp_dead_still.spice", "end"),
 ])
@@ -95,3 +106,77 @@ def test_dead_amplifier_prints_no_settle_time(tmp_path, model, reason, ramp):
     print(f"  figures {figures}")
     assert "settle_us" not in figures
     assert f"powerup: {REASONS[reason]}" in log
+
+
+@pytest.mark.parametrize("ramp", RAMPS)
+@pytest.mark.parametrize("model, offset", [
+    ("opamp_saturating_offset_positive.spice", 9e-3),
+    ("opamp_saturating_offset_negative.spice", -9e-3),
+])
+def test_offset_within_the_swing_is_live(tmp_path, model, offset, ramp):
+    expected = VDD / 2 + GAIN * (0.02 + offset)
+    print(f"running the power-up bench on {model} ({offset * 1e3:+g} mV) with a {ramp} ramp, "
+          f"expecting a first operating point near {expected:.3f} V and a settle time")
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / model, {"ramp": ramp})
+    first, second, move = operating_points(log)
+    print(f"  operating points {first} V and {second} V, a move of {move} V, settle_us = {figures.get('settle_us')}")
+
+    # Check that the model's offset puts its first point more than 0.2 V from the gain of 30's value
+    assert first == pytest.approx(expected, abs=0.01)
+    assert abs(first - (VDD / 2 + 0.6)) > 0.2
+    assert "settle_us" in figures
+
+
+@pytest.mark.parametrize("ramp", RAMPS)
+@pytest.mark.parametrize("model, move, live", [
+    ("opamp_inp_weight_0p899.spice", 0.5394, False),
+    ("opamp_inp_weight_0p901.spice", 0.5406, True),
+    ("opamp_inp_weight_1p099.spice", 0.6594, True),
+    ("opamp_inp_weight_1p101.spice", 0.6606, False),
+])
+def test_move_limits(tmp_path, model, move, live, ramp):
+    expected = settle_by_hand(3e-6, RAMPS[ramp])
+    verdict = f"a settle time of {expected:.4f} us by hand" if live else f"the bench to say that {REASONS['gain']}"
+    print(f"running the power-up bench on {model} (a move of {move} V) with a {ramp} ramp, expecting {verdict}")
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / model, {"ramp": ramp})
+    first, second, printed_move = operating_points(log)
+    print(f"  operating points {first} V and {second} V, a move of {printed_move} V, "
+          f"settle_us = {figures.get('settle_us')}")
+    assert printed_move == pytest.approx(move, abs=1e-6)
+    if live:
+        assert figures["settle_us"] == pytest.approx(expected, rel=TOLERANCE)
+    else:
+        assert "settle_us" not in figures
+        assert f"powerup: {REASONS['gain']}" in log
+
+
+@pytest.mark.parametrize("ramp", RAMPS)
+@pytest.mark.parametrize("model, offset", [
+    ("opamp_saturating.spice", 0),
+    ("opamp_saturating_offset_positive.spice", 9e-3),
+    ("opamp_saturating_offset_negative.spice", -9e-3),
+])
+def test_live_at_the_low_supply(tmp_path, model, offset, ramp):
+    vdd = 3.0
+    expected = vdd / 2 + GAIN * (0.02 + offset)
+    print(f"running the power-up bench on {model} at {vdd} V with a {ramp} ramp, "
+          f"expecting a first operating point near {expected:.3f} V and a settle time")
+    log, figures = printed_figures(tmp_path, BENCH, MODELS / model, {"ramp": ramp, "vdd": vdd})
+    first, second, move = operating_points(log)
+    print(f"  operating points {first} V and {second} V, a move of {move} V, settle_us = {figures.get('settle_us')}")
+
+    # Check that the supply is 3.0 V, from the operating point
+    assert first == pytest.approx(expected, abs=0.01)
+
+    # Check that both points stay within 0.9 V of half the supply
+    assert abs(first - vdd / 2) < 0.9 and abs(second - vdd / 2) < 0.9
+    assert "settle_us" in figures
+
+
+@pytest.mark.parametrize("ramp", RAMPS)
+def test_unsolvable_model_voids_the_run(tmp_path, ramp):
+    print(f"running the power-up bench on opamp_unsolvable.spice with a {ramp} ramp, expecting a void run")
+    log, clean, figures = run_bench(tmp_path, BENCH, MODELS / "opamp_unsolvable.spice", parameters={"ramp": ramp})
+    print(f"  clean {clean}, figures {figures}")
+    assert not clean
+    assert "settle_us" not in figures
