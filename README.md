@@ -189,7 +189,7 @@ The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from
 | benches/step.sp | slew_rise_v_per_us, slew_fall_v_per_us | a 1 V step in unity gain and back, 20 to 80 % of each edge |
 | benches/swing.sp | low_margin_v, high_margin_v | distance from each rail to where the open-loop gain falls to 60 dB |
 | benches/supply.sp | idd_ua | quiescent current from VDD, bias generator included |
-| benches/powerup.sp | settle_us | settling of a gain of 30 after VDD ramps up in `{ramp}` |
+| benches/powerup.sp | settle_us | settling of a gain of 30 after VDD ramps up in `{ramp}`, for an amplifier whose output moves 0.6 V within 10 % when INP drops 20 mV to the reference |
 | benches/offset.sp | vos_mv | signed input offset in unity gain, on 40 mismatch samples at tt |
 | benches/psrr.sp | vdd_1khz_db, vss_1khz_db | rejection of a 1 kHz ripple on each supply in unity gain |
 | benches/noise.sp | input_nv_per_rthz_1khz | input-referred noise density at 1 kHz in unity gain |
