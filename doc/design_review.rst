@@ -5,14 +5,16 @@ Gusla's op-amp is a two-stage Miller amplifier with a nulling resistor, a
 class-AB output stage driven through a floating current source, and a
 constant-gm bias generator, all drawn from the library's primitives. This page
 is the project's own review table for it. It takes each finding of the design
-review of the plan and each case of the second review of the plan, and tells
-you the fix or the reason there is none, the test or run that covers it, and
-whether that test exists yet or which release brings it.
+review of the plan, of its review of the layout plan and of its review of the
+mismatch rows, and each case of the second review of the plan. For each it
+tells you the fix or the reason there is none, the test or run that covers it,
+and whether that test exists yet or which release brings it.
 
 Releases follow the plan (Gusla architecture, section Release order). Release
 0.1 brings the primitives, 0.2 the sizing and the benches on the schematic,
-0.3 the layout and extraction, and 0.4 the bias generator and the hand-over
-views. Every primitive of release 0.1 exists. These are the MOS finger device,
+0.3 the layout, the extraction and the rows held under mismatch, and 0.4 the
+bias generator and the hand-over views. Every primitive of release 0.1 exists.
+These are the MOS finger device,
 the guard rings, the differential pair, the current mirror, the MIM array and
 the resistor array, with the benches of the pair, the mirror and both arrays,
 and the layout check for rings and dummies. Of release 0.2 the sizing exists:
@@ -425,3 +427,203 @@ and commit 6b2c323 the layout after the re-sizing.
      - Covered. At commit 210f875 TAIL, G6, G7 and LOAD are within their
        budgets. CZ and OUT are over, as the op-amp guide explains: 47 fF of
        CZ's is Cc's own, and OUT lies within the sizing's 100 fF.
+
+Findings of the review of the mismatch rows
+-------------------------------------------
+
+After the layout was signed off, a run of its extraction at commit 72827f7
+with 40 fixed-seed mismatch samples at each row's worst corner (``signoff
+run`` on a scratch clone with the rows added, Gusla architecture, section The
+op-amp under mismatch) found the rising slew under 5 V/us on 6 samples at
+``ss_cold`` and the supply current over 80 uA on 5 at ``ff_hot``. The plan
+then gained rows held under mismatch, the bias generator as a cell with its
+own specification, and the hand-over views. Two reviews read it (Gusla design
+review, section Review of the mismatch rows, the bias generator and the
+hand-over views). The first read the plan and found cases 26 to 32, of which
+26, 28 and 29 were checked by simulation before the plan was fixed. The
+second read the four tasks and found cases 33 to 38, to which it gave no
+severity. The figures of the failing cases are those of the review and of the
+plan.
+
+The project keeps the review's severities for 26 to 32. Those of 33 to 38 are
+the project's own. It rates high a case that would fail CI at once or let a
+dead part pass (33, 35 and 37), medium one that keeps a hand-over view from
+being made (34), and low a gap in a document (36 and 38).
+
+A cover that comes with the generator's cell or the hand-over views of
+release 0.4 is entered as not built yet, and the work that builds it fills it
+in. The other covers come with the mismatch rows of release 0.3, and no run
+of them is recorded here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 18 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 26
+     - The start_up row passes a dead core. Without the injector at
+       ``ss_cold``, PB stays at VDD and the bench pfet carries only leakage,
+       which is also its final value. Its current is then within 1 % of its
+       final value at once, and the row reads 0 us.
+     - high
+     - The start-up bench takes its target from the current at the
+       conducting operating point, to which an operating point converges.
+       It prints no figure when the transient does not reach that current.
+     - Fault ``no_startup_injector`` against ``spec:start_up`` in the
+       generator's configuration, and a test of the start-up bench on a core
+       held off.
+     - Not built yet. The start-up bench and the fault come with the
+       generator's cell in release 0.4.
+   * - 27
+     - Area alone does not restore the rising slew. At ``ss_cold`` I5/Cc is
+       about 7.5 V/us against 5.78 V/us measured. With the pfets on PB at
+       nine times their area the slew kept a sigma of 7 %, its nominal fell to
+       5.56 V/us, and 4.80 V/us was still reached on 40 samples. M12 and M15
+       are unit fingers of M6 and M7, so their area cannot grow without more
+       current.
+     - high
+     - A current budget of the rising slew and the supply current comes
+       first. The nominal rising slew at ``ss_cold`` must then stand about
+       2.5 sigma above 5 V/us on the extracted layout and at
+       ``ss_cold_3v0``. Area goes where the budget points, or a smaller Cc
+       is held against the phase-margin and GBW-ceiling mismatch rows.
+     - The rows ``slew_rise_mismatch`` and ``supply_current_mismatch`` of
+       ``signoff run signoff/opamp.toml``. ``gusla current-budget`` and its
+       comparison with the 40-sample Monte Carlo, tested in
+       ``tests/test_current_budget.py``.
+     - Comes with the mismatch rows of release 0.3. No run of it is recorded
+       here yet.
+   * - 28
+     - The line row at 5 %/V fails on the plan's own probe, with 5.2 %/V at
+       ``ss_cold`` with the core pfets at l 6 um and 5.8 %/V at l 10 um. A
+       bench pfet whose drain is tied to a fixed voltage from VSS adds its
+       own output conductance of 2 to 21 %/V.
+     - high
+     - The bench pfet's drain is held 1.5 V below VDD. The binding limit is
+       8 %/V, which the longer core meets, and a stretch row of 2 %/V shows
+       what a cascoded core reaches.
+     - The generator's line bench at the seven corners and at the crossings.
+     - Not built yet. The line bench comes with the generator's cell in
+       release 0.4.
+   * - 29
+     - Under mismatch the power-up bench calls a working die dead. It prints
+       its figure only when the output lies within 0.2 V of its expected
+       level, which at a gain of 30 allows 6.7 mV of offset. About 2 % of dies
+       carry more, so a set of 40 samples holds such a die with a probability
+       near 55 %. The worst sample of 300, -8.85 mV, puts the output 0.27 V
+       off.
+     - high
+     - The bench judges a working amplifier by its gain, between two
+       operating points 20 mV apart at the input, placed as case 35 corrects.
+     - ``power_up_mismatch``, ramps of 1 us and 100 us at ``ss_hot``, in
+       ``signoff run signoff/opamp.toml``. ``tests/test_bench_powerup.py``,
+       whose macromodels of +9 mV and -9 mV offset, with gain falling 0.3 V
+       from each rail, must be judged live and a dead one dead.
+     - Comes with the mismatch rows of release 0.3. No run of it is recorded
+       here yet.
+   * - 30
+     - No release can be cut under the release rule, because the pending list
+       holds every part not yet built, the variants after 0.4 included, and
+       the noise row has no record of three attempts.
+     - medium
+     - None for the rule, which stands. The numbered releases are milestones
+       of the guide, and the first release is cut when the list holds nothing
+       but out-of-reach rows. The noise row gets its three recorded attempts.
+     - ``signoff/pending``, printed by every CI run. The noise row's three
+       recorded attempts in the op-amp guide.
+     - CI prints ``signoff/pending`` on every run, and the list holds both
+       variants, so no release can be cut yet. The noise row's attempts come
+       with the mismatch rows of release 0.3.
+   * - 31
+     - ``power_up_mismatch`` was placed at ``ss_cold``, but the longest
+       power-up of the extracted layout is at ``ss_hot`` on the 1 us ramp.
+     - low
+     - The row is at ``ss_hot``. The generator's own ``start_up_mismatch``
+       row stays at ``ss_cold`` on the 1 ms ramp.
+     - ``power_up_mismatch`` at ``ss_hot`` in the op-amp's configuration.
+       The generator's ``start_up_mismatch`` row.
+     - ``power_up_mismatch`` comes with the mismatch rows of release 0.3, and
+       no run of it is recorded here yet. ``start_up_mismatch`` is not built
+       yet and comes with the generator's cell in release 0.4.
+   * - 32
+     - A symbol that points at ``build/spice/opamp.spice`` finds nothing in a
+       fresh checkout.
+     - low
+     - The symbol names the netlist file that is handed over with it.
+     - The xschem testbench, netlisted from a clean clone.
+     - Not built yet. The testbench comes with the xschem symbols in release
+       0.4.
+   * - 33
+     - Copying the locked mismatch rows fails pytest at once. The recorded run
+       that the report tests load has no mismatch rows, and the report
+       refuses a configuration's binding row without a value. Tests that call
+       ``signoff sim`` on the configuration also start running every mismatch
+       row's 40 samples.
+     - high
+     - The recorded run is recorded again from the first run with the
+       mismatch rows, a test of its sample rows is added, and the tests'
+       ``signoff sim`` calls pass ``--samples 0``.
+     - The recorded run in ``tests/data/report/opamp_run/``, recorded again
+       from a run with the mismatch rows, and its test of the sample rows in
+       ``tests/test_report.py``. The tests' ``signoff sim`` calls pass
+       ``--samples 0``.
+     - Comes with the mismatch rows of release 0.3. No run of it is recorded
+       here yet.
+   * - 34
+     - A datasheet that refuses every run but SIGNOFF PASS can never be made
+       while a row stands open with its attempts, and then cannot say plainly
+       that the row is unmet.
+     - medium
+     - SIGNOFF OPEN is accepted when every failed item is on the pending
+       list, and the datasheet lists each such row as unmet ahead of its
+       tables. FAIL, ERROR and PARTIAL are refused.
+     - The datasheet and its tests.
+     - Not built yet. The datasheet comes with the hand-over views in release
+       0.4.
+   * - 35
+     - The power-up gain check as first written took its second point 20 mV
+       higher. That puts a working die with +9 mV of offset at 3.12 V, past
+       the 0.3 V swing that the specification guarantees, so it would be
+       judged dead. At the 3.0 V crossings even a nominal die would be.
+     - high
+     - The second point is 20 mV below the first, with the input at the
+       reference, so both points stay within 0.9 V of half the supply. The
+       test models lose their gain 0.3 V from each rail.
+     - ``power_up_mismatch``, ramps of 1 us and 100 us at ``ss_hot``, in
+       ``signoff run signoff/opamp.toml``. ``tests/test_bench_powerup.py``,
+       whose macromodels of +9 mV and -9 mV offset, with gain falling 0.3 V
+       from each rail, must be judged live and a dead one dead.
+     - Comes with the mismatch rows of release 0.3. No run of it is recorded
+       here yet.
+   * - 36
+     - The crossings come from another configuration, so the files of one run
+       cannot give them to the datasheet.
+     - low
+     - The datasheet reads the block's run and its crossings' run, names
+       both, and refuses when either is missing.
+     - The datasheet and its test of a refusal when either run is missing.
+     - Not built yet. The datasheet comes with the hand-over views in release
+       0.4.
+   * - 37
+     - On the 1 ms ramp the core conducts before the ramp ends, so every
+       mismatch sample prints ``settle_us`` = 0, and signoff refuses a samples
+       row whose runs all print the same values.
+     - high
+     - The start-up bench also prints the bench pfet's final current.
+     - The generator's start-up bench and its ``start_up_mismatch`` row.
+     - Not built yet. The start-up bench comes with the generator's cell in
+       release 0.4.
+   * - 38
+     - The project's review table would cite tests of later work as if they
+       existed.
+     - low
+     - Such a cover is entered as not built yet, and the work that builds it
+       fills it in.
+     - This table, where each later cover is entered as not built yet.
+     - Covered. Cases 26, 28, 31, 32, 34, 36 and 37 enter their covers of
+       release 0.4 as not built yet.
