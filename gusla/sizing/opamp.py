@@ -27,10 +27,12 @@ LOAD = 5e-12
 MILLER_RATIO = 0.2
 MILLER_UNITS = 4
 
-# Hold the predicted slew rate 25 % above the limit at the weakest corner. With 15 %, the rising slew
-# at ff_cold_high_rc was predicted at 5.88 V/us and measured at 5.45 V/us on the schematic and
-# 5.08 V/us on the extracted layout.
-SLEW_MARGIN = 1.25
+# Hold the predicted slew rate 45 % above the limit at the weakest corner. The prediction leaves out
+# two losses of the rising edge: the tail rises 0.44 V by mid-edge at ss_cold and M5's drain
+# conductance gives up 5 % of I5, and the same rise kicks PB up 5 mV through M5's gate overlap, which
+# costs 5 % more. Mismatch then takes 2.5 sigma of about 6 %, set mostly by the bias core. With 25 %
+# the extracted rising slew at ss_cold was 5.79 V/us, and 6 of 40 mismatch samples fell under 5 V/us.
+SLEW_MARGIN = 1.45
 
 # Place the GBW product this far below the geometric centre of its two rows, which buys phase margin
 # where the pole and zero of the load mirror and the pair's zero bind, at ss_hot_low_rc
@@ -60,22 +62,30 @@ MIM_WIRING = 1.048
 # Feed the floating source with four units, two through each of MB1 and MB2, because M7's gate
 # follows G6 only through them. With two units its pole sat near 35 MHz at ff_hot, against a
 # unity-gain frequency of 9 MHz.
+# Give the tail ten units, so that its share of the supply current is larger and the other branches,
+# which scale with the core's current, cost less for the same I5.
 CORE_RATIO = 4
-TAIL_UNITS = 8
+TAIL_UNITS = 10
 PAIR_FINGERS = 4
 FLOATING_UNITS = 4
 REFERENCE_UNITS = 1
 
 # Choose the channel lengths
-# Make the nfet sinks of the bias core, M9, M13 and M17 long. At 2 um the drain conductance of MC3,
-# whose drain is PB, let a VSS ripple move PB and NB enough to leave 59.7 dB of VSS rejection at ss_hot.
-# Make the bias core's pfets and the tail 2 um long. At 1 um the tail's drain conductance turned a
+# Make the nfet sinks of the bias core, M9, M13 and M17 20 um long. At 2 um the drain conductance of
+# MC3, whose drain is PB, let a VSS ripple move PB and NB enough to leave 59.7 dB of VSS rejection at
+# ss_hot. At 12 um the core's nfet mirror MC3, MC4 still set a third of the bias current's spread
+# under mismatch, and at 20 um, near the models' last bin, its threshold sigma falls from 1.45 to 0.90 mV.
+# Make the bias core's pfets, M5 and M10 6 um long, nine times the area of 2 um at the same W/L. The
+# bias core's current follows the threshold difference of MC1 and MC2 over I Rb, about 1 % a mV at
+# ff_hot, and M5 and M10 copy MC1's threshold too, so at 2 um these pfets set most of the spread of
+# the supply current and the slew rate under mismatch. At 1 um the tail's drain conductance turned a
 # VDD ripple into a common-mode current that the strong-inversion mirror passed on, 61.8 dB at ff_hot.
-# Keep the mirror 3 um long, because its pole and zero at the diode take phase margin as 1/L squared.
-PMOS_LENGTH = 2.0
-SINK_LENGTH = 12.0
+# Make the load mirror 4 um long. Its pole and zero at the diode take phase margin as 1/L squared,
+# and at 3 um its small area set a fifth of the rising slew's spread under mismatch.
+PMOS_LENGTH = 6.0
+SINK_LENGTH = 20.0
 FEED_LENGTH = 12.0
-MIRROR_LENGTH = 3.0
+MIRROR_LENGTH = 4.0
 OUTPUT_LENGTH = 1.0
 
 # Bias the bias core's pfets at gm/ID 10, near the input pair's own, which keeps the GBW product's
@@ -97,11 +107,13 @@ PAIR_DRAIN_SHARE = 0.4
 # 331 um2 at L 6 um held the offset sigma to 1.66 mV but left 51.3 deg of phase margin at ff_hot.
 PAIR_AREA = 100.0
 PAIR_LENGTHS = (4.0, 6.0, 8.0, 12.0)
-FEED_FINGERS = 2
 
-# Draw the floating source's sink and its replica as two fingers of two sink units each, which keeps
-# their cells as long as the feed's. Feed and sink still carry one current, because M16 mirrors
-# M17 into M8 and M17 copies M9.
+# Run the feed's replica branch M16, M17 and M18 at one unit, and draw the feed M8 as one finger a
+# unit, so that M16 mirrors one unit into M8's four. Feed and sink still carry one current, because
+# M17 copies one unit of M9. At four units the replica drew 8 uA of the supply current at ff_hot.
+REPLICA_UNITS = 1
+
+# Draw the floating source's sink as two fingers of two sink units each
 SINK_FINGERS = 2
 
 # Choose the inversion levels where nothing else sets them
@@ -434,7 +446,7 @@ def predict(sizes, corner):
     pair = operating_point("pfet", corner, sizes.pair_length, 2, PAIR_FINGERS * sizes.pair_width, tail / 2)
     mirror = operating_point("nfet", corner, MIRROR_LENGTH, 1, 2 * sizes.mirror_width, tail / 2)
     sink = operating_point("nfet", corner, SINK_LENGTH, 1, FLOATING_UNITS * sizes.sink_width, floating)
-    feed = operating_point("pfet", corner, FEED_LENGTH, 1, FEED_FINGERS * sizes.feed_width, floating)
+    feed = operating_point("pfet", corner, FEED_LENGTH, 1, FLOATING_UNITS * sizes.feed_width, floating)
     tail_device = operating_point("pfet", corner, PMOS_LENGTH, 0.3, TAIL_UNITS * unit, tail)
     tail_cap = TAIL_WIRING + TAIL_GATE_SHARE * pair.cgg
 
@@ -474,7 +486,7 @@ def predict(sizes, corner):
     startup = pull_up["id_w_a_per_um"] * STARTUP_WIDTH * STARTUP_TABLE_LENGTH / (STARTUP_LENGTH * STARTUP_PIECES)
 
     # Supply current: core, tail, floating source and its replica, both reference branches, output and start-up
-    supply = (2 + TAIL_UNITS + 2 * FLOATING_UNITS + 2 * REFERENCE_UNITS) * core + output + startup
+    supply = (2 + TAIL_UNITS + FLOATING_UNITS + REPLICA_UNITS + 2 * REFERENCE_UNITS) * core + output + startup
     return Prediction(
         corner=corner, core_current=core, tail=tail, input_gm=pair.gm, mirror_gm=mirror.gm, feed_gm=feed.gm,
         sink_gm=sink.gm, first_gain=pair.gm / first_conductance, tail_capacitance=tail_cap, output_current=output,
@@ -602,8 +614,7 @@ def size_output(sizes, corners, typical, log):
 
     # Sinks, feeds, floating source and load mirror from their inversion levels
     sizes.sink_width = round_size(core / density_at("nfet", typical, SINK_LENGTH, 1, SINK_GM_ID))
-    floating = FLOATING_UNITS * core
-    sizes.feed_width = round_size(floating / density_at("pfet", typical, FEED_LENGTH, 1, FEED_GM_ID) / FEED_FINGERS)
+    sizes.feed_width = round_size(core / density_at("pfet", typical, FEED_LENGTH, 1, FEED_GM_ID))
     sizes.floating_nmos_width = round_size(core / density_at("nfet", typical, OUTPUT_LENGTH, 2, FLOATING_GM_ID))
     sizes.floating_pmos_width = round_size(core / density_at("pfet", typical, OUTPUT_LENGTH, 2, FLOATING_GM_ID))
     nmos_density = density_at("nfet", typical, OUTPUT_LENGTH, 2, OUTPUT_GM_ID)
@@ -714,12 +725,12 @@ def devices(sizes, typical_prediction):
          FLOATING_UNITS * core / 2),
         ("MB2", "floating source, pfet", "pfet", sizes.floating_pmos_width, OUTPUT_LENGTH, FLOATING_UNITS // 2,
          FLOATING_UNITS * core / 2),
-        ("M8", "floating source feed", "pfet", sizes.feed_width, FEED_LENGTH, FEED_FINGERS, FLOATING_UNITS * core),
+        ("M8", "floating source feed", "pfet", sizes.feed_width, FEED_LENGTH, FLOATING_UNITS, FLOATING_UNITS * core),
         ("M9", "floating source sink", "nfet", sink_finger, SINK_LENGTH, SINK_FINGERS, FLOATING_UNITS * core),
-        ("M16", "feed replica, diode", "pfet", sizes.feed_width, FEED_LENGTH, FEED_FINGERS, FLOATING_UNITS * core),
-        ("M17", "feed replica sink", "nfet", sink_finger, SINK_LENGTH, SINK_FINGERS, FLOATING_UNITS * core),
-        ("M18", "feed replica cascode", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, FLOATING_UNITS,
-         FLOATING_UNITS * core),
+        ("M16", "feed replica, diode", "pfet", sizes.feed_width, FEED_LENGTH, REPLICA_UNITS, REPLICA_UNITS * core),
+        ("M17", "feed replica sink", "nfet", sizes.sink_width, SINK_LENGTH, REPLICA_UNITS, REPLICA_UNITS * core),
+        ("M18", "feed replica cascode", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, REPLICA_UNITS,
+         REPLICA_UNITS * core),
         ("M10", "nfet reference feed", "pfet", unit, PMOS_LENGTH, REFERENCE_UNITS, REFERENCE_UNITS * core),
         ("M11", "nfet reference of MB1", "nfet", sizes.floating_nmos_width, OUTPUT_LENGTH, 1,
          REFERENCE_UNITS * core),
