@@ -209,8 +209,8 @@ def test_prediction_at_tt_by_hand(sized):
           f"{floating_gm * 1e6:.1f} uS on {pull_up.cgg * 1e15:.1f} fF of gate")
     assert typical.gate7_pole == pytest.approx(gate7, rel=1e-6)
 
-    # Count the supply current in units of the core's current: 2 core, 8 tail, 4 floating, 4 replica, 2 references
-    supply = 20 * typical.core_current + typical.output_current + typical.startup_current
+    # Count the supply current in units of the core's current: 2 core, 10 tail, 4 floating, 1 replica, 2 references
+    supply = 19 * typical.core_current + typical.output_current + typical.startup_current
     assert typical.supply_current == pytest.approx(supply, rel=1e-6)
     assert typical.output_current == pytest.approx(sizes.output_fingers * typical.core_current, rel=1e-9)
 
