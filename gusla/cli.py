@@ -207,7 +207,8 @@ def report(arguments):
 
 def offset_budget(arguments):
     """Measure each transistor's offset sensitivity on the netlist and print its share of the offset."""
-    from gusla.sensitivity import default_jobs, run_offset_budget
+    from gusla.studies.offset import run_offset_budget
+    from gusla.studies.scratch import default_jobs
     names = arguments.devices.split(",") if arguments.devices else None
     jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
     return run_offset_budget(arguments.sizes, arguments.netlist, arguments.out, jobs, names)
@@ -215,7 +216,8 @@ def offset_budget(arguments):
 
 def supply_paths(arguments):
     """Split the op-amp's rejection of a supply ripple into the paths of its instance groups."""
-    from gusla.sensitivity import default_jobs, run_supply_paths
+    from gusla.studies.scratch import default_jobs
+    from gusla.studies.supply import run_supply_paths
     corners = arguments.corner.split(",") if arguments.corner else None
     jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
     return run_supply_paths(arguments.sizes, arguments.netlist, arguments.out, jobs, corners)
@@ -223,14 +225,14 @@ def supply_paths(arguments):
 
 def spacing(arguments):
     """Place pairs of the op-amp's cells at several gaps and run signoff's DRC on each."""
-    from gusla.spacing import run_spacing
+    from gusla.studies.spacing import run_spacing
     return run_spacing(arguments.out)
 
 
 def wiring_budget(arguments):
     """Add wiring to each node of the op-amp in turn and print the budgets that the specification leaves."""
-    from gusla.sensitivity import default_jobs
-    from gusla.wiring import run_wiring_budget
+    from gusla.studies.scratch import default_jobs
+    from gusla.studies.wiring import run_wiring_budget
     jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
     return run_wiring_budget(arguments.sizes, arguments.netlist, arguments.out, jobs)
 
@@ -238,7 +240,7 @@ def wiring_budget(arguments):
 def nodes(arguments):
     """Print the extracted capacitance of the op-amp's critical nodes against their wiring budgets."""
     from gusla.blocks.wiring import NODES
-    from gusla.nodes import run_nodes
+    from gusla.studies.nodes import run_nodes
     return run_nodes(arguments.netlist, NODES)
 
 

@@ -9,7 +9,7 @@ import pytest
 
 from gusla import tech
 from gusla.cli import main
-from gusla.nodes import farads, node_loads, run_nodes
+from gusla.studies.nodes import farads, node_loads, run_nodes
 from gusla.primitive import Box, box_in_units, label_layers
 from gusla.primitives.mos import Mos
 from tests.conftest import ROOT, run_ngspice

@@ -8,9 +8,11 @@ import pytest
 from gusla.blocks.netlist import read_sizes
 from gusla.blocks.opamp import Opamp, write_netlist
 from gusla.cli import main
-from gusla.sensitivity import (SensitivityError, Share, block_devices, budget, check_superposition, gate_step_netlist,
-                               measure_offset, read_offset, sensitivities, supply_groups, supply_pins,
-                               supply_split_netlist, threshold_coefficient)
+from gusla.studies.netlist import block_devices
+from gusla.studies.offset import (Share, budget, gate_step_netlist, measure_offset, read_offset, sensitivities,
+                                  threshold_coefficient)
+from gusla.studies.scratch import StudyError
+from gusla.studies.supply import check_superposition, supply_groups, supply_pins, supply_split_netlist
 from tests.conftest import ROOT
 
 SIZES = ROOT / "gusla" / "blocks" / "opamp_sizes.toml"
@@ -126,7 +128,7 @@ def test_budget_adds_shares_in_quadrature(largest_first):
 
 def test_missing_netlist_fails_naming_the_device(tmp_path, capsys):
     print("running M7 on a netlist that is not there")
-    with pytest.raises(SensitivityError, match=r"^M7: the netlist .*missing\.spice is missing"):
+    with pytest.raises(StudyError, match=r"^M7: the netlist .*missing\.spice is missing"):
         measure_offset("M7", tmp_path / "missing.spice", tmp_path, ROOT)
     assert main(["offset-budget", "--netlist", str(tmp_path / "missing.spice"), "-j", "1"]) == 2
     assert "can't read the netlist" in capsys.readouterr().err
@@ -154,7 +156,7 @@ def test_unread_offset_fails_naming_the_device(tmp_path, text, message):
     log = tmp_path / "run.log"
     log.write_text(text)
     print(f"reading {text.strip()!r}")
-    with pytest.raises(SensitivityError, match=message):
+    with pytest.raises(StudyError, match=message):
         read_offset("M9", log)
 
 
@@ -164,7 +166,7 @@ def test_run_that_prints_no_offset_fails_naming_the_device(opamp, tmp_path):
     netlist = tmp_path / "opamp.spice"
     netlist.write_text("".join(line for line in text.splitlines(True) if not line.startswith("XM5 ")))
     print("running the offset bench without the tail source")
-    with pytest.raises(SensitivityError, match=r"^M5: the run printed no vos_mv"):
+    with pytest.raises(StudyError, match=r"^M5: the run printed no vos_mv"):
         measure_offset("M5", netlist, tmp_path, ROOT)
 
 
@@ -214,7 +216,7 @@ def test_superposition_refuses_parts_that_do_not_add_up():
     # Refuse a wrong magnitude, and a right magnitude at the wrong phase
     for parts in ([0.01, 0.01], [0.01, -0.02j]):
         print(f"parts {parts} add to {sum(parts)}")
-        with pytest.raises(SensitivityError, match="above 0.1 dB"):
+        with pytest.raises(StudyError, match="above 0.1 dB"):
             check_superposition("made up", parts, full)
 
 

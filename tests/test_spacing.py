@@ -6,8 +6,8 @@ import klayout.db as kdb
 import pytest
 
 from gusla import tech
-from gusla.spacing import (TOUCHING, Result, SpacingError, Trial, config_text, pick, placement, read_results,
-                           run_drc, write_trial)
+from gusla.studies.spacing import (TOUCHING, Result, SpacingError, Trial, config_text, pick, placement, read_results,
+                                   run_drc, write_trial)
 from tests.conftest import ROOT
 
 # Name a scratch run apart from the study's own

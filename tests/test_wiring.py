@@ -5,13 +5,13 @@ import tomllib
 
 import pytest
 
-from gusla import wiring
 from gusla.blocks.opamp import Opamp, write_netlist
 from gusla.blocks.wiring import NODES, Node
 from gusla.cli import main
-from gusla.sensitivity import InputError, SensitivityError, read_figures
 from gusla.sizing import opamp as sizing
-from gusla.wiring import Row, bench_rows, failures, proposed_budgets, run_case, supported, wiring_netlist
+from gusla.studies import wiring
+from gusla.studies.scratch import InputError, StudyError, read_figures
+from gusla.studies.wiring import Row, bench_rows, failures, proposed_budgets, run_case, supported, wiring_netlist
 from tests.conftest import ROOT
 
 SIZES = ROOT / "gusla" / "blocks" / "opamp_sizes.toml"
@@ -63,7 +63,7 @@ def test_worst_picks_the_least_under_a_minimum_and_the_greatest_under_a_maximum(
 
 def test_worst_of_nothing_fails():
     print("judging a row on no corners")
-    with pytest.raises(SensitivityError, match="phase_margin: no values to judge"):
+    with pytest.raises(StudyError, match="phase_margin: no values to judge"):
         PHASE_MARGIN.worst({})
 
 
@@ -136,7 +136,7 @@ def test_unread_figure_fails_naming_the_case(tmp_path, text, message):
     log = tmp_path / "run.log"
     log.write_text(text)
     print(f"reading {text.strip()!r}")
-    with pytest.raises(SensitivityError, match=message):
+    with pytest.raises(StudyError, match=message):
         read_figures("G7 at ff_hot", log, ["pm_deg"])
 
 
@@ -145,7 +145,7 @@ def test_figures_are_read_and_a_missing_log_fails(tmp_path):
     log.write_text("dc_gain_db          =  8.071458e+01\npm_deg              =  6.129293e+01\n")
     print("reading two figures as ngspice's meas prints them, then a log that is not there")
     assert read_figures("bare", log, ["dc_gain_db", "pm_deg"]) == {"dc_gain_db": 80.71458, "pm_deg": 61.29293}
-    with pytest.raises(SensitivityError, match=r"^bare: the run left no log"):
+    with pytest.raises(StudyError, match=r"^bare: the run left no log"):
         read_figures("bare", tmp_path / "none.log", ["pm_deg"])
 
 

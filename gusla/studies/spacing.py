@@ -2,7 +2,6 @@
 
 import json
 import math
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -16,6 +15,7 @@ from gusla.primitive import box_in_units, label_layers, number_text
 from gusla.primitives.mim import MimArray
 from gusla.primitives.mos import Mos
 from gusla.primitives.resistor import ResistorArray
+from gusla.studies.scratch import StudyError, run_signoff
 
 # Use cells of the op-amp's own sizes
 NEIGHBOURS = {
@@ -46,8 +46,8 @@ NFET_GAPS = (TOUCHING, 0.5, 1.0)
 CONFIG_NAME = "spacing"
 
 
-class SpacingError(Exception):
-    """A trial that the study can't build, run or read, named with its trial or file."""
+class SpacingError(StudyError):
+    """A trial that the study can't build or read, named with its trial or file."""
 
 
 def gap_text(gap):
@@ -235,16 +235,9 @@ def run_drc(config, log, name=CONFIG_NAME, root="."):
     """Run signoff's DRC on a configuration from the project's root, copy its output to a log, and return the report."""
     report = Path(root) / "build" / "signoff" / name / "report.json"
     report.unlink(missing_ok=True)
-    command = ["signoff", "run", str(config), "--only", "drc"]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SpacingError("signoff is not on PATH") from None
-    Path(log).write_text(done.stdout + done.stderr)
 
     # Refuse a configuration that signoff could not read, which it marks with exit status 2
-    if done.returncode not in (0, 1):
-        raise SpacingError(f"{' '.join(command)} exited with {done.returncode}; see {log}")
+    run_signoff(config, ["signoff", "run", str(config), "--only", "drc"], log, root, allowed=(0, 1))
     return report
 
 
@@ -388,7 +381,7 @@ def run_spacing(out):
         try:
             results = read_results(run_drc(config, log), group)
             row = pick(group, results)
-        except SpacingError as error:
+        except StudyError as error:
             print(f"[{number}/{len(groups)}] {group[0].words}: FAILED: {error}", file=sys.stderr, flush=True)
             return 1
         rows.append(row)

@@ -9,8 +9,9 @@ from pathlib import Path
 
 from gusla.blocks.netlist import SizesError
 from gusla.blocks.wiring import NODES
-from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, InputError, Netlist, SensitivityError, collect, limit_corners,
-                               print_rows, read_figures, read_project, run_signoff, scratch_config, study_netlist)
+from gusla.studies.netlist import Netlist, study_netlist
+from gusla.studies.scratch import (DEFAULT_OPAMP_CONFIG, InputError, StudyError, bench_figures, collect, limit_corners,
+                                   print_rows, project_decks, read_project, scratch_netlist)
 
 # Run the benches of the rows that wiring moves, with the figures that each prints
 BENCH_FIGURES = {"loop": ("dc_gain_db", "gbw_mhz", "pm_deg"), "step": ("slew_rise_v_per_us", "slew_fall_v_per_us")}
@@ -52,7 +53,7 @@ class Row:
     def worst(self, values):
         """Return (corner, value) of the worst of {corner: value}, least under a min and greatest under a max."""
         if not values:
-            raise SensitivityError(f"{self.name}: no values to judge")
+            raise StudyError(f"{self.name}: no values to judge")
         pick = min if self.low is not None else max
         corner = pick(values, key=values.get)
         return corner, values[corner]
@@ -96,11 +97,7 @@ def bench_rows(project_config, root):
 
 def bench_decks(project_config, root):
     """Return {bench: deck} of the study's benches from the project's configuration."""
-    decks = {entry.get("name"): entry.get("deck") for entry in read_project(project_config, root).get("bench", [])}
-    missing = [bench for bench in BENCH_FIGURES if not decks.get(bench)]
-    if missing:
-        raise InputError(f"{project_config}: no [[bench]] with a deck named {', '.join(missing)}")
-    return {bench: Path(root) / decks[bench] for bench in BENCH_FIGURES}
+    return project_decks(project_config, root, BENCH_FIGURES)
 
 
 # Write and run the cases
@@ -126,14 +123,8 @@ def wiring_netlist(text, block, added):
 
 def run_case(who, netlist_text, bench, deck, folder, corners, root, project_config):
     """Write and run one bench on one netlist at the corners, and return {corner: {figure: value}}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "opamp.spice"
-    netlist.write_text(netlist_text)
-    config = scratch_config(folder, netlist, deck, bench, project_config, root)
-    run = folder / "run"
-    run_signoff(who, config, bench, corners, run, root, samples=0)
-    return {corner: read_figures(f"{who} at {corner}", run / "spec" / bench / corner / "run.log",
-                                 BENCH_FIGURES[bench]) for corner in corners}
+    netlist = scratch_netlist(folder, netlist_text)
+    return bench_figures(who, netlist, deck, bench, folder, corners, root, BENCH_FIGURES[bench], project_config)
 
 
 def case_label(case):
