@@ -176,6 +176,18 @@ def test_garbled_limits_are_refused(tmp_path, spec, message):
         bench_rows("project.toml", tmp_path)
 
 
+def test_rows_on_mismatch_samples_are_left_out(tmp_path):
+    (tmp_path / "limits.toml").write_text(
+        '[[spec]]\nname = "phase_margin"\nfigure = "loop.pm_deg"\nmin = 60\n\n'
+        '[[spec]]\nname = "slew"\nfigure = "step.slew_rise_v_per_us"\nmin = 5\n\n'
+        '[[spec]]\nname = "slew_mismatch"\nfigure = "step.slew_rise_v_per_us"\nmin = 5\nsamples = 40\n'
+        'corners = ["ss_cold"]\n')
+    (tmp_path / "project.toml").write_text('include = "limits.toml"\n')
+    rows = bench_rows("project.toml", tmp_path)
+    print(f"read {[row.name for row in rows]} from limits with a mismatch row")
+    assert [row.name for row in rows] == ["phase_margin", "slew"]
+
+
 def test_limits_without_a_step_row_are_refused(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "phase_margin"\nfigure = "loop.pm_deg"\nmin = 60\n')
     (tmp_path / "project.toml").write_text('include = "limits.toml"\n')

@@ -66,7 +66,7 @@ class Row:
 # Read the specification and the project
 
 def bench_rows(project_config, root):
-    """Return the binding rows of the included limits whose figures the study's benches print."""
+    """Return the binding rows that the study's benches print, leaving out those held on mismatch samples."""
     project = read_project(project_config, root)
     includes = project.get("include", [])
     specs = []
@@ -81,8 +81,12 @@ def bench_rows(project_config, root):
         if figure not in BENCH_FIGURES[bench]:
             raise InputError(f"{name}: the {bench} bench prints {', '.join(BENCH_FIGURES[bench])}, not {figure}")
 
-        # Refuse rows that need conditions or samples that the study doesn't run
-        extra = sorted({"at", "samples", "corners", "statistic"} & set(spec))
+        # Leave out the rows held on mismatch samples, since the study runs the nominal netlist alone
+        if "samples" in spec:
+            continue
+
+        # Refuse rows that need conditions that the study doesn't run
+        extra = sorted({"at", "corners", "statistic"} & set(spec))
         if extra:
             raise InputError(f"{name}: the study can't run a row with {', '.join(extra)}")
         if ("min" in spec) == ("max" in spec):
