@@ -2,7 +2,7 @@
 
 PYTHON := .venv/bin/python
 
-.PHONY: all test crossings mc offset-budget supply-paths wiring-budget spacing pictures sweep decks gmid clean
+.PHONY: all test crossings mc offset-budget current-budget supply-paths wiring-budget spacing pictures sweep decks gmid clean
 
 # Delete a target whose recipe fails, so that a failed pip install is run again next time.
 .DELETE_ON_ERROR:
@@ -39,6 +39,10 @@ mc: all
 # Measure each transistor's offset sensitivity and share at tt, outside CI
 offset-budget: all
 	$(PYTHON) -m gusla.cli offset-budget
+
+# Measure each transistor's share of the supply current's sigma at ff_hot and the rising slew's at ss_cold, outside CI
+current-budget: all
+	$(PYTHON) -m gusla.cli current-budget
 
 # Split the rejection of a VDD and a VSS ripple by path at every corner, outside CI
 supply-paths: all

@@ -214,6 +214,15 @@ def offset_budget(arguments):
     return run_offset_budget(arguments.sizes, arguments.netlist, arguments.out, jobs, names)
 
 
+def current_budget(arguments):
+    """Measure each transistor's share of the sigma of the supply current and of the rising slew."""
+    from gusla.studies.current import run_current_budget
+    from gusla.studies.scratch import default_jobs
+    names = arguments.devices.split(",") if arguments.devices else None
+    jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
+    return run_current_budget(arguments.sizes, arguments.netlist, arguments.out, jobs, names, arguments.samples)
+
+
 def supply_paths(arguments):
     """Split the op-amp's rejection of a supply ripple into the paths of its instance groups."""
     from gusla.studies.scratch import default_jobs
@@ -299,6 +308,13 @@ def main(argv=None):
     study_arguments(budgeter)
     budgeter.add_argument("--devices", help="devices to run, with commas between them (default all)")
     budgeter.set_defaults(handler=offset_budget)
+    currenter = commands.add_parser(
+        "current-budget", help="measure each transistor's share of the supply current's and the rising slew's sigma")
+    study_arguments(currenter)
+    currenter.add_argument("--devices", help="devices to run, with commas between them (default all)")
+    currenter.add_argument("--samples", type=int, default=0,
+                           help="mismatch samples of each figure to hold the budget's total to (default 0, none)")
+    currenter.set_defaults(handler=current_budget)
     splitter = commands.add_parser("supply-paths", help="split the rejection of a VDD and a VSS ripple by path")
     study_arguments(splitter)
     splitter.add_argument("--corner", help="corners, with commas between them (default the seven of the limits)")

@@ -127,7 +127,7 @@ def run_signoff(who, argv, log, root, allowed=(0,), timeout_s=RUN_TIMEOUT_S):
 
 
 def run_bench(who, netlist, deck, bench, folder, corners, root, project_config=DEFAULT_OPAMP_CONFIG, samples=0,
-              jobs=1):
+              jobs=1, allowed=(0,)):
     """Run one deck on a netlist's schematic at some corners with signoff sim, and return the run's folder.
 
     samples 0 runs the nominal netlist alone, whatever samples the limits' rows ask for.
@@ -135,7 +135,8 @@ def run_bench(who, netlist, deck, bench, folder, corners, root, project_config=D
     config = scratch_config(folder, netlist, deck, bench, project_config, root)
     run = folder / "run"
     run_signoff(who, ["signoff", "sim", str(config), bench, "--corner", ",".join(corners), "--schematic",
-                      "-j", str(jobs), "--out", str(run), "--samples", str(samples)], folder / "signoff.log", root)
+                      "-j", str(jobs), "--out", str(run), "--samples", str(samples)], folder / "signoff.log", root,
+                allowed)
     return run
 
 
