@@ -177,6 +177,7 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 | `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows on the extracted layout at the crossings of the specification's ranges, outside CI |
 | `make mc` | runs the offset bench on 300 mismatch samples outside CI and writes `doc/offset_mc.md` |
 | `make offset-budget` | puts 1 mV on each device's gate in turn, runs the offset bench at tt and prints each device's share of the offset sigma |
+| `make current-budget` | puts 1 mV on each device's gate in turn, runs the supply bench at ff_hot and the step bench at ss_cold and prints each device's and each group's share of the sigma of the supply current and the rising slew |
 | `make supply-paths` | moves one group of instances at a time onto a rippled supply and prints each group's part of the supply rejection at 1 kHz |
 | `make wiring-budget` | adds 25 and 50 fF on each node of the wiring budget in turn, runs the loop and step benches and prints each node's budget |
 | `make spacing` | places two cells at several gaps and runs signoff's DRC on them, for the spacings of the floorplan |
