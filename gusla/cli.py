@@ -207,15 +207,26 @@ def report(arguments):
 
 def offset_budget(arguments):
     """Measure each transistor's offset sensitivity on the netlist and print its share of the offset."""
-    from gusla.sensitivity import default_jobs, run_offset_budget
+    from gusla.studies.offset import run_offset_budget
+    from gusla.studies.scratch import default_jobs
     names = arguments.devices.split(",") if arguments.devices else None
     jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
     return run_offset_budget(arguments.sizes, arguments.netlist, arguments.out, jobs, names)
 
 
+def current_budget(arguments):
+    """Measure each transistor's share of the sigma of the supply current and of the rising slew."""
+    from gusla.studies.current import run_current_budget
+    from gusla.studies.scratch import default_jobs
+    names = arguments.devices.split(",") if arguments.devices else None
+    jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
+    return run_current_budget(arguments.sizes, arguments.netlist, arguments.out, jobs, names, arguments.samples)
+
+
 def supply_paths(arguments):
     """Split the op-amp's rejection of a supply ripple into the paths of its instance groups."""
-    from gusla.sensitivity import default_jobs, run_supply_paths
+    from gusla.studies.scratch import default_jobs
+    from gusla.studies.supply import run_supply_paths
     corners = arguments.corner.split(",") if arguments.corner else None
     jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
     return run_supply_paths(arguments.sizes, arguments.netlist, arguments.out, jobs, corners)
@@ -223,14 +234,14 @@ def supply_paths(arguments):
 
 def spacing(arguments):
     """Place pairs of the op-amp's cells at several gaps and run signoff's DRC on each."""
-    from gusla.spacing import run_spacing
+    from gusla.studies.spacing import run_spacing
     return run_spacing(arguments.out)
 
 
 def wiring_budget(arguments):
     """Add wiring to each node of the op-amp in turn and print the budgets that the specification leaves."""
-    from gusla.sensitivity import default_jobs
-    from gusla.wiring import run_wiring_budget
+    from gusla.studies.scratch import default_jobs
+    from gusla.studies.wiring import run_wiring_budget
     jobs = arguments.jobs if arguments.jobs is not None else default_jobs()
     return run_wiring_budget(arguments.sizes, arguments.netlist, arguments.out, jobs)
 
@@ -238,7 +249,7 @@ def wiring_budget(arguments):
 def nodes(arguments):
     """Print the extracted capacitance of the op-amp's critical nodes against their wiring budgets."""
     from gusla.blocks.wiring import NODES
-    from gusla.nodes import run_nodes
+    from gusla.studies.nodes import run_nodes
     return run_nodes(arguments.netlist, NODES)
 
 
@@ -297,6 +308,13 @@ def main(argv=None):
     study_arguments(budgeter)
     budgeter.add_argument("--devices", help="devices to run, with commas between them (default all)")
     budgeter.set_defaults(handler=offset_budget)
+    currenter = commands.add_parser(
+        "current-budget", help="measure each transistor's share of the supply current's and the rising slew's sigma")
+    study_arguments(currenter)
+    currenter.add_argument("--devices", help="devices to run, with commas between them (default all)")
+    currenter.add_argument("--samples", type=int, default=0,
+                           help="mismatch samples of each figure to hold the budget's total to (default 0, none)")
+    currenter.set_defaults(handler=current_budget)
     splitter = commands.add_parser("supply-paths", help="split the rejection of a VDD and a VSS ripple by path")
     study_arguments(splitter)
     splitter.add_argument("--corner", help="corners, with commas between them (default the seven of the limits)")

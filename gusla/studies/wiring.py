@@ -9,8 +9,9 @@ from pathlib import Path
 
 from gusla.blocks.netlist import SizesError
 from gusla.blocks.wiring import NODES
-from gusla.sensitivity import (DEFAULT_OPAMP_CONFIG, InputError, Netlist, SensitivityError, collect, limit_corners,
-                               print_rows, read_figures, read_project, run_signoff, scratch_config, study_netlist)
+from gusla.studies.netlist import Netlist, study_netlist
+from gusla.studies.scratch import (DEFAULT_OPAMP_CONFIG, InputError, StudyError, bench_figures, collect, limit_corners,
+                                   print_rows, project_decks, read_project, scratch_netlist)
 
 # Run the benches of the rows that wiring moves, with the figures that each prints
 BENCH_FIGURES = {"loop": ("dc_gain_db", "gbw_mhz", "pm_deg"), "step": ("slew_rise_v_per_us", "slew_fall_v_per_us")}
@@ -52,7 +53,7 @@ class Row:
     def worst(self, values):
         """Return (corner, value) of the worst of {corner: value}, least under a min and greatest under a max."""
         if not values:
-            raise SensitivityError(f"{self.name}: no values to judge")
+            raise StudyError(f"{self.name}: no values to judge")
         pick = min if self.low is not None else max
         corner = pick(values, key=values.get)
         return corner, values[corner]
@@ -65,7 +66,7 @@ class Row:
 # Read the specification and the project
 
 def bench_rows(project_config, root):
-    """Return the binding rows of the included limits whose figures the study's benches print."""
+    """Return the binding rows that the study's benches print, leaving out those held on mismatch samples."""
     project = read_project(project_config, root)
     includes = project.get("include", [])
     specs = []
@@ -80,8 +81,12 @@ def bench_rows(project_config, root):
         if figure not in BENCH_FIGURES[bench]:
             raise InputError(f"{name}: the {bench} bench prints {', '.join(BENCH_FIGURES[bench])}, not {figure}")
 
-        # Refuse rows that need conditions or samples that the study doesn't run
-        extra = sorted({"at", "samples", "corners", "statistic"} & set(spec))
+        # Leave out the rows held on mismatch samples, since the study runs the nominal netlist alone
+        if "samples" in spec:
+            continue
+
+        # Refuse rows that need conditions that the study doesn't run
+        extra = sorted({"at", "corners", "statistic"} & set(spec))
         if extra:
             raise InputError(f"{name}: the study can't run a row with {', '.join(extra)}")
         if ("min" in spec) == ("max" in spec):
@@ -96,11 +101,7 @@ def bench_rows(project_config, root):
 
 def bench_decks(project_config, root):
     """Return {bench: deck} of the study's benches from the project's configuration."""
-    decks = {entry.get("name"): entry.get("deck") for entry in read_project(project_config, root).get("bench", [])}
-    missing = [bench for bench in BENCH_FIGURES if not decks.get(bench)]
-    if missing:
-        raise InputError(f"{project_config}: no [[bench]] with a deck named {', '.join(missing)}")
-    return {bench: Path(root) / decks[bench] for bench in BENCH_FIGURES}
+    return project_decks(project_config, root, BENCH_FIGURES)
 
 
 # Write and run the cases
@@ -126,14 +127,8 @@ def wiring_netlist(text, block, added):
 
 def run_case(who, netlist_text, bench, deck, folder, corners, root, project_config):
     """Write and run one bench on one netlist at the corners, and return {corner: {figure: value}}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "opamp.spice"
-    netlist.write_text(netlist_text)
-    config = scratch_config(folder, netlist, deck, bench, project_config, root)
-    run = folder / "run"
-    run_signoff(who, config, bench, corners, run, root, samples=0)
-    return {corner: read_figures(f"{who} at {corner}", run / "spec" / bench / corner / "run.log",
-                                 BENCH_FIGURES[bench]) for corner in corners}
+    netlist = scratch_netlist(folder, netlist_text)
+    return bench_figures(who, netlist, deck, bench, folder, corners, root, BENCH_FIGURES[bench], project_config)
 
 
 def case_label(case):
