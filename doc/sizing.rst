@@ -149,15 +149,24 @@ corners.
 
 Every current is a whole number of units of the bias core's current Ib. The
 tail M5, the reference feed M10 and the core's pfets share one finger of L
-2 um at gm/ID 10 at tt, near the pair's own inversion level, so that gm1 still
+6 um at gm/ID 10 at tt, near the pair's own inversion level, so that gm1 still
 follows 1/Rb. The nfet sinks of the bias core (MC3, MC4), of the floating
-source (M9 and its replica M17) and of the pfet reference (M13) share L 12 um
+source (M9 and its replica M17) and of the pfet reference (M13) share L 20 um
 at gm/ID 5. At L 2 um the drain conductance of MC3, whose drain is PB, let a
 VSS ripple move PB and NB, and the op-amp's VSS rejection at 1 kHz was
 59.7 dB at ss_hot. The feed M8 and its replica diode M16 are pfets of L 12 um
-at gm/ID 4, and the load mirror runs at gm/ID 3.5 with L 3 um. Strong
-inversion gives a current source the least offset for its area, and the
-op-amp's guide gives the budget.
+at gm/ID 4, one finger a unit, and the replica branch M16, M17 and M18 runs at
+one unit while the feed carries four. The load mirror runs at gm/ID 3.5 with
+L 4 um. Strong inversion gives a current source the least offset for its area,
+and the op-amp's guide gives the budget.
+
+The lengths of the core follow the mismatch rows. The core's current follows
+the threshold difference of MC1 and MC2 over I Rb, about 1 % a millivolt, and
+M5 and M10 copy MC1's threshold as well, so the core set most of the spread of
+the supply current and of the rising slew under mismatch. At L 6 um the pfets
+on PB have nine times the area that they had at L 2 um at the same W/L, and at
+L 20 um the nfet mirror MC3, MC4 has 2.6 times the area of L 12 um. The op-amp's
+guide (section Under mismatch) gives the current budget before and after.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +177,8 @@ op-amp's guide gives the budget.
    * - Cc
      - 0.2 CL in four square MIM units, which the class-AB stage's Gm2 allows
      -
-   * - I5 = 8 Ib
-     - slew rate 25 % above its limit at the weakest bias current, with 60 fF
+   * - I5 = 10 Ib
+     - slew rate 45 % above its limit at the weakest bias current, with 60 fF
        of wiring and a fifth of the pair's gate capacitance on the tail node
      - ff_cold_high_rc
    * - gm1 and the pair's width
@@ -182,7 +191,7 @@ op-amp's guide gives the budget.
        every corner
      -
    * - M3 and M4
-     - gm/ID 3.5 at L 3 um, whose pole and zero at the diode still leave the
+     - gm/ID 3.5 at L 4 um, whose pole and zero at the diode still leave the
        phase margin
      -
    * - output current = N Ib
@@ -354,7 +363,12 @@ How far to trust them
   them.
 - The rising slew came out 7 % under the prediction on the schematic and
   another 7 % under on the extracted layout, at ff_cold_high_rc with the old
-  margin of 15 %. The margin is 25 % now.
+  margin of 15 %. The prediction leaves out two losses of the rising edge. At
+  ss_cold the tail rises 0.44 V by mid-edge, so M5's drain conductance gives
+  up about 5 % of I5, and the same rise kicks PB up by 5 mV through M5's gate
+  overlap, which costs about 5 % more (a probe of M5's current and PB on the
+  schematic, with the 6 um core and eight tail units). Mismatch then takes 2.5 sigma of about 5 %. The
+  margin is 45 % now, against 25 % before.
 - The start-up's pull-up is five pieces of 0.42 by 20 um in series, because
   the kit's models end at L 20.2 um. Its current is scaled from the L 4 um
   table by 4/L for L 100 um. Against the pull-up deck of
