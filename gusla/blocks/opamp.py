@@ -544,7 +544,7 @@ class OpampLayout:
 
         # Join the floating source's references VB1 and VB2
         self.drop("VB1", "XMB1", "G", a["VB1"], jog=GATE_JOG)
-        self.drop("VB1", "XM18", "G", a["VB1"])
+        self.drop("VB1", "XM18", "G", a["VB1"], jog=GATE_JOG)
         self.diode("VB1", "XM11", b["VB1"])
         self.drop("VB1", "XM10", "D", c["VB1"])
         self.riser("VB1", self.column("VB1 low"), b["VB1"], a["VB1"])
@@ -561,7 +561,7 @@ class OpampLayout:
 
         # Join the bias core's NB, PB and RS
         self.drop("NB", "XM9", "G", a["NB"])
-        self.drop("NB", "XM17", "G", b["NB"])
+        self.drop("NB", "XM17", "G", b["NB"], jog=GATE_JOG)
         self.diode("NB", "XMC4", b["NB"])
         for name in ("XM13", "XMC3", "XMS2"):
             self.drop("NB", name, "G", b["NB"], jog=GATE_JOG)
