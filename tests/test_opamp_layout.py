@@ -175,9 +175,9 @@ def test_wiring_check_finds_a_planted_short_and_open(drawn, tmp_path):
     gds, top = read_top(path)
     met2 = top.shapes(gds.find_layer(*tech.MET2))
 
-    # Join the G6 and G7 tracks by a met2 bar beside M8's drain, where both run
-    _, x, _ = layout.pin_point("G7", "XM8", "D")
-    x += 1.0
+    # Join the G6 and G7 tracks by a met2 bar halfway along the stretch where both run
+    g6, g7 = (layout.trunks[(net, a[net])] for net in ("G6", "G7"))
+    x = (max(min(g6), min(g7)) + min(max(g6), max(g7))) / 2
     met2.insert(kdb.Box(round((x - 0.15) * 1000), round(a["G6"] * 1000), round((x + 0.15) * 1000),
                         round(a["G7"] * 1000)))
     shorted = tmp_path / "shorted.gds"
@@ -186,7 +186,7 @@ def test_wiring_check_finds_a_planted_short_and_open(drawn, tmp_path):
     print(faults)
     assert any(fault.startswith("short: ") and "G6" in fault and "G7" in fault for fault in faults)
 
-    # Cut the OUT track between the output stage and Cc
+    # Cut the OUT track between the output stage and the right edge
     gds, top = read_top(path)
     cut = kdb.Region(kdb.Box(round((layout.width - 3.0) * 1000), round((a["OUT"] - 0.3) * 1000),
                              round((layout.width - 2.0) * 1000), round((a["OUT"] + 0.3) * 1000)))

@@ -22,6 +22,12 @@ def cell_drawing(cell):
     return cell.drawing()
 
 
+@functools.lru_cache(maxsize=None)
+def cell_extent(cell):
+    """Return the extent of a primitive's drawing, found once for every instance of the cell."""
+    return cell_drawing(cell).extent()
+
+
 def flatten(block, ports=None, path=None):
     """Return the primitive instances of a block and of the blocks inside it, their nets named in the top block.
 
@@ -61,11 +67,11 @@ class Placed:
 
     @property
     def width(self):
-        return cell_drawing(self.cell).extent().width
+        return cell_extent(self.cell).width
 
     @property
     def height(self):
-        return cell_drawing(self.cell).extent().height
+        return cell_extent(self.cell).height
 
     @property
     def extent(self):
