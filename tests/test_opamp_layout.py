@@ -12,7 +12,7 @@ import pytest
 
 import gusla.blocks.opamp as opamp_module
 from gusla import tech
-from gusla.blocks.opamp import Opamp, OpampLayout, box_gap, miller_half
+from gusla.blocks.opamp import SIZES, Occupancy, Opamp, OpampLayout, box_gap, miller_half, steps
 from gusla.checks.connections import WiringError, check_pins
 from gusla.primitive import Box
 from tests.conftest import ROOT
@@ -223,6 +223,102 @@ def test_floorplan_refuses_cells_closer_than_their_spacing(monkeypatch):
     monkeypatch.setattr(opamp_module, "NFET_GAP", 0.5)
     with pytest.raises(ValueError, match=r"stand 0\.5\d* um apart: allowed at least 1\.0 um between a nfet and a nfet"):
         OpampLayout(Opamp())
+
+
+def resized(folder, edits):
+    """Write a copy of the committed sizes file with (device, key, value) edits, and return its path."""
+    text = SIZES.read_text()
+    for name, key, value in edits:
+        table = re.search(rf'(?ms)^\[\[mos\]\]\nname = "{name}"\n.*?(?=^\[|\Z)', text)
+        if not table:
+            raise ValueError(f"no device {name} in {SIZES}")
+        changed, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", table.group(0))
+        if count != 1:
+            raise ValueError(f"{name} has no single {key} in {SIZES}")
+        text = text[:table.start()] + changed + text[table.end():]
+    path = folder / "opamp_sizes.toml"
+    path.write_text(text)
+    return path
+
+
+# Widen the PMOS rows by a few percent and a finger, as a re-sizing might
+RESIZINGS = [
+    [("M5", "fingers", 11), ("M6", "fingers", 16), ("M7", "fingers", 16), ("M5", "w", 14.3), ("MC1", "w", 14.3),
+     ("MC2", "w", 14.3), ("M10", "w", 14.3)],
+    [("M5", "fingers", 9), ("M8", "fingers", 5)],
+    [("M9", "fingers", 3), ("M17", "fingers", 2), ("M18", "fingers", 2)],
+]
+
+
+@pytest.mark.parametrize("edits", RESIZINGS)
+def test_layout_follows_a_resizing_with_every_pin_on_its_net(tmp_path, edits):
+    layout = OpampLayout(Opamp(resized(tmp_path, edits)))
+    path = tmp_path / "opamp.gds"
+    path.write_bytes(layout.gds())
+    faults = check_pins(path, layout.pins())
+    print(f"{edits}: {layout.width:.2f} x {layout.height:.2f} um, {len(faults)} faults")
+    assert faults == []
+
+
+def test_riser_steps_start_at_the_preferred_x_and_stay_in_range():
+    assert steps(1.0, 0.9, 1.1) == [1.0, 0.95, 1.05, 0.9, 1.1]
+    assert steps(0.5, 0.9, 1.0)[:2] == [0.9, 0.95]
+    assert steps(1.02, 1.0, 1.1) == [1.02, 1.0, 1.07, 1.1]
+
+
+@pytest.mark.parametrize("first, second", [("G6", "G7"), ("G7", "G6")])
+def test_occupancy_keeps_other_nets_a_spacing_away(first, second):
+    occupied = Occupancy()
+    occupied.add(tech.MET3, first, Box(0, 0, 0.4, 10))
+    assert occupied.faults(tech.MET3, second, Box(0.7, 0, 1.1, 10)) == []
+    assert [other for other, _, _ in occupied.faults(tech.MET3, second, Box(0.695, 0, 1.1, 10))] == [first]
+    assert occupied.faults(tech.MET2, second, Box(0.695, 0, 1.1, 10)) == []
+
+
+def test_occupancy_lets_a_net_touch_itself_but_not_come_near():
+    occupied = Occupancy()
+    occupied.add(tech.MET3, "G6", Box(0, 0, 0.4, 10))
+    assert occupied.faults(tech.MET3, "G6", Box(0.4, 0, 0.8, 10)) == []
+    assert len(occupied.faults(tech.MET3, "G6", Box(0.5, 0, 0.9, 10))) == 1
+    assert occupied.faults(tech.MET3, "G6", Box(0.7, 0, 1.1, 10)) == []
+
+    # Let a net enter its own keep-out, and hold every other net off it
+    occupied.add(tech.MET3, "OUT", Box(20, 0, 30, 10), keepout=True)
+    assert occupied.faults(tech.MET3, "OUT", Box(19.9, 5, 20.3, 15)) == []
+    assert len(occupied.faults(tech.MET3, "G6", Box(19.5, 5, 19.9, 15))) == 1
+
+
+def test_occupancy_takes_via_cuts_on_one_another_but_not_overlapping():
+    occupied = Occupancy()
+    occupied.add(tech.VIA2, "G6", Box(0, 0, 0.2, 0.2))
+    assert occupied.faults(tech.VIA2, "G6", Box(0, 0, 0.2, 0.2)) == []
+    assert len(occupied.faults(tech.VIA2, "G6", Box(0.05, 0, 0.25, 0.2))) == 1
+    assert occupied.faults(tech.VIA2, "G7", Box(0.4, 0, 0.6, 0.2)) == []
+
+
+def test_occupancy_forgets_a_removed_entry():
+    occupied = Occupancy()
+    entry = occupied.add(tech.MET2, "PB", Box(0, 0, 12, 0.3))
+    assert len(occupied.faults(tech.MET2, "NB", Box(11, 0.4, 11.3, 2))) == 1
+    occupied.remove(tech.MET2, entry)
+    assert occupied.faults(tech.MET2, "NB", Box(11, 0.4, 11.3, 2)) == []
+
+
+def test_drop_refuses_a_pin_whose_every_riser_is_blocked():
+    layout = OpampLayout(Opamp())
+    pad = layout.placed["XM11"].pin("G")[1]
+    layout.occupied.add(tech.MET2, None, Box(pad.left - 10, pad.bottom - 1, pad.right + 10, pad.top + 1))
+    layout.occupied.add(tech.MET3, None, Box(pad.left - 10, pad.bottom - 1, pad.right + 10, pad.top + 1))
+    with pytest.raises(ValueError, match=r"XM11\.G on VB1 finds no clear riser to its track"):
+        layout.drop("VB1", "XM11", "G", layout.tracks_a["VB1"])
+
+
+def test_tie_refuses_a_strap_that_ends_short_of_the_pin():
+    layout = OpampLayout(Opamp())
+    bar = layout.placed["XM6"].pin("B", "bottom")[1]
+    short = Box(layout.vss_strap.left, layout.vss_strap.bottom, bar.left - 1.0, layout.vss_strap.top)
+    with pytest.raises(ValueError, match=r"XM6\.B stands beyond the ends of the VSS strap"):
+        layout.tie("VSS", "XM6", "B", short, "bottom")
 
 
 @pytest.mark.parametrize("first, second, gap", [
