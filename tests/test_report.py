@@ -260,7 +260,8 @@ def test_worst_phase_margin_matches_signoff_run(tmp_path):
     print(done.stdout.strip())
     assert (out / "spec" / "values.csv").exists(), f"signoff sim left no values: {done.stdout}{done.stderr}"
 
-    limits, values = load(config, out / "spec" / "values.csv", ROOT)
+    # Read the values without load's check of required rows, since --samples 0 leaves out the mismatch rows
+    limits, values = read_config(config, ROOT), read_values(out / "spec" / "values.csv")
     assert {value.corner for value in values if value.row == "phase_margin"} == set(CORNERS)
     worst = worst_phase_margin(values)
     spec = limits.spec("phase_margin")
@@ -357,3 +358,15 @@ def test_mismatch_summary_of_the_recorded_offset_run():
     assert (summary.spec.name, summary.count, summary.statistic) == ("offset_sigma", 40, "sigma")
     assert summary.sigma == pytest.approx(summary.stated, rel=1e-12)
     assert abs(found) == max(abs(value) for value in summary.values)
+
+
+# Refuse a run whose mismatch rows were left out, as signoff sim --samples 0 leaves them
+def test_run_without_mismatch_rows_is_refused(tmp_path):
+    lines = (RUN / "values.csv").read_text().splitlines()
+    kept = [line for line in lines if "_mismatch," not in line]
+    print(f"dropping {len(lines) - len(kept)} mismatch values of {len(lines) - 1}")
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(kept) + "\n")
+    config = write_config(tmp_path, LIMITS, RUN_BENCHES)
+    with pytest.raises(ReportError, match="no row dc_gain_mismatch"):
+        load(config, values, ROOT)
