@@ -55,12 +55,12 @@ def test_netlist_holds_the_ports_and_the_library_cells(netlist):
     assert re.search(r"^\.subckt opamp VDD VSS INP INN OUT$", text, re.M)
     calls = {line.split()[0]: line.split()[-1] for line in subcircuit(text, "opamp")}
     print(f"op-amp instances: {' '.join(sorted(calls))}")
-    assert calls["XPAIR"] == "pfet_pair_w6p3_l4_f4_d1"
-    assert calls["XLOAD"] == "nfet_mirror_w1_l4_r1to1_d1"
+    assert calls["XPAIR"] == "pfet_pair_w6p4_l4_f4_d1"
+    assert calls["XLOAD"] == "nfet_mirror_w1p05_l4_r1to1_d1"
     assert calls["XCC1"] == calls["XCC2"] == "mim_w11p03_l11p03_2x1_c2"
-    assert calls["XRES"] == "res_w1p41_l11p2_rz6_rb30_d1"
+    assert calls["XRES"] == "res_w1p41_l10p6_rz6_rb30_d1"
     assert calls["XBIAS"] == "cgm_bias"
-    assert calls["XM6"] == "nfet_w1p75_l1_f15"
+    assert calls["XM6"] == "nfet_w1p85_l1_f15"
 
     # Check the feed's replica: M8 and M16 on PF, M17 under the cascode M18 on VB1
     lines = {line.split()[0]: line.split()[1:5] for line in subcircuit(text, "opamp")}
@@ -82,16 +82,16 @@ def test_netlist_holds_the_ports_and_the_library_cells(netlist):
 
 
 def test_m1_matches_the_sizes_counted_by_hand(netlist):
-    # Count by hand from the sizes file: M1 is 4 fingers of 6.3 um by 4 um, gates on G1
+    # Count by hand from the sizes file: M1 is 4 fingers of 6.4 um by 4 um, gates on G1
     sizes = tomllib.loads(SIZES.read_text())["pair"]
-    assert (sizes["w"], sizes["l"], sizes["fingers"]) == (6.3, 4, 4)
-    lines = subcircuit(netlist.read_text(), "pfet_pair_w6p3_l4_f4_d1")
+    assert (sizes["w"], sizes["l"], sizes["fingers"]) == (6.4, 4, 4)
+    lines = subcircuit(netlist.read_text(), "pfet_pair_w6p4_l4_f4_d1")
     fingers = [line.split() for line in lines if line.split()[2] == "G1"]
     print(f"M1 fingers: {len(fingers)}")
     assert len(fingers) == 4
     for words in fingers:
         assert words[5] == "sky130_fd_pr__pfet_g5v0d10v5"
-        assert words[6:] == ["w=6.3", "l=4"]
+        assert words[6:] == ["w=6.4", "l=4"]
 
     # Check that the pair is called with M1's gate on INN and its n-well on VDD
     call = next(line.split() for line in subcircuit(netlist.read_text(), "opamp") if line.startswith("XPAIR"))
@@ -140,7 +140,7 @@ def test_check_refuses_m_on_an_own_subcircuit(netlist, tmp_path, capsys):
     copy.write_text(text.replace(call, f"{call} m=2"))
     print(f"adding m=2 to {call!r}")
     assert main(["check-netlist", str(copy)]) == 1
-    assert "m= on the own subcircuit nfet_w1p75_l1_f15" in capsys.readouterr().out
+    assert "m= on the own subcircuit nfet_w1p85_l1_f15" in capsys.readouterr().out
 
 
 def test_check_passes_the_written_netlist_and_refuses_bad_files(netlist, tmp_path, capsys):

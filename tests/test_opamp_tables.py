@@ -54,7 +54,7 @@ def test_device_table_rows_follow_the_sizes_file():
     assert "from gusla/blocks/opamp_sizes.toml. Do not edit." in text.splitlines()[0]
     rows = tables.device_rows(tomllib.loads(tables.SIZES.read_text()))
     first = rows[0]
-    assert first == ["M1, M2", "input pair (DiffPair)", "pfet", "6.3", "4 a side", "4", "6.57 each"]
+    assert first == ["M1, M2", "input pair (DiffPair)", "pfet", "6.4", "4 a side", "4", "6.91 each"]
     pull_up = next(row for row in rows if row[0] == "MS1")
     assert pull_up[5] == "20 x 5 in series"
 

@@ -27,16 +27,20 @@ LOAD = 5e-12
 MILLER_RATIO = 0.2
 MILLER_UNITS = 4
 
-# Hold the predicted slew rate 45 % above the limit at the weakest corner. The prediction leaves out
+# Hold the predicted slew rate 52 % above the limit at the weakest corner. The prediction leaves out
 # two losses of the rising edge: the tail rises 0.44 V by mid-edge at ss_cold and M5's drain
 # conductance gives up 5 % of I5, and the same rise kicks PB up 5 mV through M5's gate overlap, which
-# costs 5 % more. Mismatch then takes 2.5 sigma of about 6 %, set mostly by the bias core. With 25 %
+# costs 5 % more. Mismatch then takes 2.5 sigma of about 5 %, set mostly by the bias core. With 25 %
 # the extracted rising slew at ss_cold was 5.79 V/us, and 6 of 40 mismatch samples fell under 5 V/us.
-SLEW_MARGIN = 1.45
+# With 45 % it was 5.95 V/us and the least crossing 5.70 V/us at ff_cold_high_rc, 2.5 sigma of the
+# 40 extracted samples above the limit, while the supply current at ff_hot kept 15 uA.
+SLEW_MARGIN = 1.52
 
 # Place the GBW product this far below the geometric centre of its two rows, which buys phase margin
-# where the pole and zero of the load mirror and the pair's zero bind, at ss_hot_low_rc
-GBW_PLACEMENT = 0.94
+# where the pole and zero of the load mirror and the pair's zero bind, at ss_hot_low_rc. At 0.94 the
+# pair's gm/ID with the larger I5 left it under 100 um2 at L 4 um, and at L 6 um its zero took the
+# phase margin.
+GBW_PLACEMENT = 0.97
 
 # Place p2 for 55 deg even if Rz cancelled nothing, and predict 65 deg or more with Rz
 UNCANCELLED_MARGIN = 55.0
@@ -44,10 +48,11 @@ PHASE_MARGIN_TARGET = 65.0
 
 # Allow the parasitics that the layout adds. The extracted layout of commit 424f0cb held 23 fF on the
 # tail node, 36 fF on G6, 24 fF on G7, 30 fF on the mirror's diode node and 87 fF on OUT, most of
-# it inside the cells, so each allowance covers its node's figure with a margin.
+# it inside the cells, so each allowance covers its node's figure with a margin. The layout of the
+# 6 um core at commit 2f5f7ab held 31.2 fF on G7, 24.7 fF of it inside M8, M7, MB1 and MB2.
 TAIL_WIRING = 60e-15
 G6_WIRING = 45e-15
-G7_WIRING = 30e-15
+G7_WIRING = 35e-15
 MIRROR_WIRING = 35e-15
 OUTPUT_PARASITIC = 100e-15
 
