@@ -94,9 +94,9 @@ def test_supported_stops_at_the_first_miss(meets, expected):
 
 
 @pytest.mark.parametrize("capacities, expected", [
-    ({"G6": 50, "G7": 50}, {"G6": 45, "G7": 30}),
+    ({"G6": 50, "G7": 50}, {"G6": 45, "G7": 35}),
     ({"G6": 25, "G7": 25}, {"G6": 25, "G7": 25}),
-    ({"G6": 0, "G7": 50}, {"G6": 0, "G7": 30}),
+    ({"G6": 0, "G7": 50}, {"G6": 0, "G7": 35}),
     ({"G6": 50, "G7": 0}, {"G6": 45, "G7": 0}),
 ])
 def test_budgets_are_capped_at_each_allowance(capacities, expected):

@@ -23,15 +23,15 @@ def femtofarads(farads):
     return round(farads * 1e15, 6)
 
 
-# Set each budget to the largest of 0, 25 and 50 fF at which that node alone met every row of the
-# loop and step benches at ff_cold, ff_hot and ss_cold, capped at the sizing's allowance. In
-# `gusla wiring-budget -j 3` on the committed sizes, every node met every row with 50 fF, and all
-# six at these budgets together left 68.1 deg of phase margin at ff_hot.
+# Set each budget to the largest of 0, 25, 50 and 100 fF at which that node alone met every row of
+# the loop and step benches at ff_cold, ff_hot and ss_cold, capped at the sizing's allowance. In
+# `gusla wiring-budget -j 6` on the sizes of commit fecdb74, every node met every row with 100 fF, and
+# all six at these budgets together left 66.9 deg of phase margin at ff_hot.
 NODES = (
-    Node("TAIL", "tail node of the input pair", 50, femtofarads(TAIL_WIRING)),
+    Node("TAIL", "tail node of the input pair", 60, femtofarads(TAIL_WIRING)),
     Node("G6", "gate of the pull-down M6, the first stage's output", 45, femtofarads(G6_WIRING)),
-    Node("G7", "gate of the pull-up M7", 30, femtofarads(G7_WIRING)),
+    Node("G7", "gate of the pull-up M7", 35, femtofarads(G7_WIRING)),
     Node("LOAD", "diode node of the load mirror", 35, femtofarads(MIRROR_WIRING)),
-    Node("CZ", "junction of Rz and Cc", 50, None),
-    Node("OUT", "output", 50, femtofarads(OUTPUT_PARASITIC)),
+    Node("CZ", "junction of Rz and Cc", 100, None),
+    Node("OUT", "output", 100, femtofarads(OUTPUT_PARASITIC)),
 )

@@ -19,8 +19,8 @@ BENCH_FIGURES = {"loop": ("dc_gain_db", "gbw_mhz", "pm_deg"), "step": ("slew_ris
 # Run the corners that bind the phase margin, the GBW ceiling and the slew rate
 CORNERS = ("ff_cold", "ff_hot", "ss_cold")
 
-# Add these capacitances in fF to VSS, on one node at a time
-ADDED_FF = (25, 50)
+# Add these capacitances in fF to VSS, on one node at a time, up to the sizing's allowance on OUT
+ADDED_FF = (25, 50, 100)
 
 # Print these figures at one corner each, beside every row's worst
 SHOWN = (("pm ff_cold", "pm_deg", "ff_cold"), ("pm ff_hot", "pm_deg", "ff_hot"),

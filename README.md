@@ -198,4 +198,4 @@ The op-amp's benches are ngspice decks in `benches/`. Each takes its supply from
 
 The first five benches feed the binding rows. The last four feed the stretch rows, which signoff prints and which gate nothing. An unmet stretch row is listed in `signoff/pending` as `gusla:stretch:ROW`.
 
-On the extracted layout every binding row is met at the seven corners and every fault is caught, so `signoff run signoff/opamp.toml` ends with SIGNOFF PASS. Only its stretch rows for offset and noise stay listed in `signoff/pending`, where they gate nothing.
+On the extracted layout every binding row is met at the seven corners, and on 40 fixed-seed mismatch samples at its worst corner, and every fault is caught, so `signoff run signoff/opamp.toml` ends with SIGNOFF PASS. Only its stretch rows for offset and noise stay listed in `signoff/pending`, where they gate nothing.
