@@ -452,8 +452,9 @@ being made (34), and low a gap in a document (36 and 38).
 
 A cover that comes with the generator's cell or the hand-over views of
 release 0.4 is entered as not built yet, and the work that builds it fills it
-in. The other covers come with the mismatch rows of release 0.3, and no run
-of them is recorded here yet.
+in. The other covers come with the mismatch rows of release 0.3, and their
+figures are from ``signoff run signoff/opamp.toml`` at commit fecdb74 unless
+a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -496,8 +497,11 @@ of them is recorded here yet.
        ``signoff run signoff/opamp.toml``. ``gusla current-budget`` and its
        comparison with the 40-sample Monte Carlo, tested in
        ``tests/test_current_budget.py``.
-     - Comes with the mismatch rows of release 0.3. No run of it is recorded
-       here yet.
+     - Met. The worst samples are 5.61 V/us at ``ss_cold`` and 74.9 uA at
+       ``ff_hot``. The extracted rising slew at ``ss_cold`` is 6.20 V/us, 4.4
+       sigma of its 40 samples above 5 V/us, and 6.07 V/us at
+       ``ss_cold_3v0``. The budget pointed at MC1, and the pfets on PB went to
+       L 6 um (the op-amp guide, section Under mismatch).
    * - 28
      - The line row at 5 %/V fails on the plan's own probe, with 5.2 %/V at
        ``ss_cold`` with the core pfets at l 6 um and 5.8 %/V at l 10 um. A
@@ -524,8 +528,10 @@ of them is recorded here yet.
        ``signoff run signoff/opamp.toml``. ``tests/test_bench_powerup.py``,
        whose macromodels of +9 mV and -9 mV offset, with gain falling 0.3 V
        from each rail, must be judged live and a dead one dead.
-     - Comes with the mismatch rows of release 0.3. No run of it is recorded
-       here yet.
+     - Met. ``power_up_mismatch`` gives 4.03 us at ``ss_hot`` on the 1 us
+       ramp, and every sample prints a figure. The old bench called sample 8
+       of 40 dead on the schematic of the sizes of commit 269d0c2, 0.21 V
+       off.
    * - 30
      - No release can be cut under the release rule, because the pending list
        holds every part not yet built, the variants after 0.4 included, and
@@ -537,8 +543,8 @@ of them is recorded here yet.
      - ``signoff/pending``, printed by every CI run. The noise row's three
        recorded attempts in the op-amp guide.
      - CI prints ``signoff/pending`` on every run, and the list holds both
-       variants, so no release can be cut yet. The noise row's attempts come
-       with the mismatch rows of release 0.3.
+       variants, so no release can be cut yet. The noise row's three attempts
+       are recorded in the op-amp guide, section Stretch-row attempts.
    * - 31
      - ``power_up_mismatch`` was placed at ``ss_cold``, but the longest
        power-up of the extracted layout is at ``ss_hot`` on the 1 us ramp.
@@ -547,9 +553,9 @@ of them is recorded here yet.
        row stays at ``ss_cold`` on the 1 ms ramp.
      - ``power_up_mismatch`` at ``ss_hot`` in the op-amp's configuration.
        The generator's ``start_up_mismatch`` row.
-     - ``power_up_mismatch`` comes with the mismatch rows of release 0.3, and
-       no run of it is recorded here yet. ``start_up_mismatch`` is not built
-       yet and comes with the generator's cell in release 0.4.
+     - ``power_up_mismatch`` is met at ``ss_hot``, 4.03 us at worst.
+       ``start_up_mismatch`` is not built yet and comes with the generator's
+       cell in release 0.4.
    * - 32
      - A symbol that points at ``build/spice/opamp.spice`` finds nothing in a
        fresh checkout.
@@ -572,8 +578,9 @@ of them is recorded here yet.
        from a run with the mismatch rows, and its test of the sample rows in
        ``tests/test_report.py``. The tests' ``signoff sim`` calls pass
        ``--samples 0``.
-     - Comes with the mismatch rows of release 0.3. No run of it is recorded
-       here yet.
+     - Done at commit ddc1743. The recorded run is the first run with the
+       rows, at commit 72827f7, and its test reads 40 samples of every row at
+       its corner.
    * - 34
      - A datasheet that refuses every run but SIGNOFF PASS can never be made
        while a row stands open with its attempts, and then cannot say plainly
@@ -598,8 +605,9 @@ of them is recorded here yet.
        ``signoff run signoff/opamp.toml``. ``tests/test_bench_powerup.py``,
        whose macromodels of +9 mV and -9 mV offset, with gain falling 0.3 V
        from each rail, must be judged live and a dead one dead.
-     - Comes with the mismatch rows of release 0.3. No run of it is recorded
-       here yet.
+     - Met. The bench's test runs the +9 mV and -9 mV models live at 3.0 V.
+       A scratch copy of the bench with its second point 20 mV higher judged
+       the +9 mV model dead at 3.0 V.
    * - 36
      - The crossings come from another configuration, so the files of one run
        cannot give them to the datasheet.

@@ -440,3 +440,33 @@ run, and a mirror that comes near that already costs the phase margin of noise
 attempt 2.
 Meeting 2 mV with a margin needs the pair's gate area too, and the pair's
 drain charge costs phase margin (section Offset budget).
+
+The re-sizing for the mismatch rows (section Under mismatch) then gave the
+load mirror 1.05 by 4 um, and the fifth attempt was run again on the sizes of
+commit fecdb74, with the layout's phase margin in view. Its mirror is the
+same device at L 6 um, 1.6 by 6 um at gm/ID 3.5, and every other size is the
+committed one. Both offsets are of 300 samples at tt on the schematic, the
+committed one from ``make mc`` at commit 855fa93.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes
+     - Offset sigma
+     - Phase margin at ff_hot, schematic
+     - Worst of 40 samples at ff_hot, schematic
+   * - Committed, commit fecdb74
+     - 2.72 mV
+     - 75.4 deg
+     - not run on the schematic
+   * - Fifth attempt, load mirror 1.6 by 6 um
+     - 2.38 mV
+     - 71.6 deg
+     - 69.2 deg
+
+The extracted layout of commit fecdb74 keeps 70.3 deg at ff_hot and 67.5 deg on
+the worst of its 40 samples, and the extraction takes 5.1 deg there, so the
+attempt would leave about 66.5 deg nominal on the layout. It still misses the
+row by 0.38 mV, and the rest of the budget, the pair and the floating
+source's feed and sink, keeps the row out of reach without the pair's gate
+area.
