@@ -59,12 +59,16 @@ def test_share_against_a_hand_calculation(opamp):
     groups = {"MC1": "bias core with Rb", "MX": "made up"}
     shares, sums, total = current_budget(devices, groups, {"MC1": sensitivity, "MX": -0.5}, COEFFICIENTS)
     print(f"shares {[(share.name, share.share) for share in shares]}, total {total:.4f} uA")
-    assert shares[0].name == "MC1"
-    assert shares[0].share == pytest.approx(hand, rel=1e-9)
-    assert shares[0].sigma_vt_mv == pytest.approx(12.0 / math.sqrt(area), rel=1e-9)
-    assert shares[1].share == pytest.approx(2.05, rel=1e-9)
+    found = {share.name: share for share in shares}
+    assert found["MC1"].share == pytest.approx(hand, rel=1e-9)
+    assert found["MC1"].sigma_vt_mv == pytest.approx(12.0 / math.sqrt(area), rel=1e-9)
+    assert found["MX"].share == pytest.approx(2.05, rel=1e-9)
     assert total == pytest.approx(math.sqrt(hand ** 2 + 2.05 ** 2), rel=1e-9)
-    assert sums == [("bias core with Rb", pytest.approx(hand)), ("made up", pytest.approx(2.05))]
+
+    # Expect the larger share first, whichever device it is at the committed sizes
+    by_hand = sorted([("bias core with Rb", hand), ("made up", 2.05)], key=lambda item: item[1], reverse=True)
+    assert [share.name for share in shares] == (["MC1", "MX"] if hand > 2.05 else ["MX", "MC1"])
+    assert sums == [(name, pytest.approx(value)) for name, value in by_hand]
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -198,13 +198,13 @@ def test_prediction_at_tt_by_hand(sized):
     # Expect the bench's GBW figure, |L| times f at 100 kHz, near gm1/(2 pi Cc)
     assert typical.gbw_bench == pytest.approx(typical.gbw, rel=0.05)
 
-    # Work out M7's gate pole from MB1 and MB2, two units each in two fingers, against M7's gate and 30 fF
+    # Work out M7's gate pole from MB1 and MB2, two units each in two fingers, against M7's gate and 35 fF
     core = typical.core_current
     floating_gm = (opamp.operating_point("nfet", typical.corner, 1, 1, 2 * sizes.floating_nmos_width, 2 * core).gm
                    + opamp.operating_point("pfet", typical.corner, 1, 1, 2 * sizes.floating_pmos_width, 2 * core).gm)
     pull_up = opamp.operating_point("pfet", typical.corner, 1, 2, sizes.output_fingers * sizes.pmos_output_unit,
                                     typical.output_current)
-    gate7 = floating_gm / (2 * math.pi * (pull_up.cgg + 30e-15))
+    gate7 = floating_gm / (2 * math.pi * (pull_up.cgg + 35e-15))
     print(f"M7's gate pole {typical.gate7_pole / 1e6:.2f} MHz against {gate7 / 1e6:.2f} MHz by hand, "
           f"{floating_gm * 1e6:.1f} uS on {pull_up.cgg * 1e15:.1f} fF of gate")
     assert typical.gate7_pole == pytest.approx(gate7, rel=1e-6)
