@@ -22,11 +22,13 @@ test: all
 	signoff run signoff/primitives.toml || status=1; \
 	echo "=== Running signoff run signoff/opamp.toml"; \
 	signoff run signoff/opamp.toml || status=1; \
+	echo "=== Running signoff run signoff/opamp_crossings.toml"; \
+	signoff run signoff/opamp_crossings.toml || status=1; \
 	echo "=== Pending list (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
 
-# Run the op-amp at the crossings of the specification's ranges, outside CI
+# Run the op-amp at the crossings of the specification's ranges
 crossings: all
 	signoff run signoff/opamp_crossings.toml
 

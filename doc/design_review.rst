@@ -277,13 +277,15 @@ the description of the part it concerns.
        ``opamp_crossings`` and release 0.4.
      - ``make crossings`` passes on the extracted layout of the exact commit
        being released, for every release from 0.3 on.
-     - ``make crossings`` on the extracted layout. Carried on the pending row
-       ``gusla:run:crossings``.
+     - ``signoff run signoff/opamp_crossings.toml`` on the extracted layout,
+       which ``make test`` runs in CI.
      - ``make crossings`` exists and met every binding row on the schematic
        (commit 57adf31). Its least rising slew was 5.74 V/us at
        ``ss_cold_3v0``, against 6.00 V/us at ``ss_cold`` in CI. On the
        extracted layout at commit 6b2c323 it met every binding row, with
-       5.51 V/us at ``ss_cold_3v0`` against 5.79 V/us at ``ss_cold`` in CI.
+       5.51 V/us at ``ss_cold_3v0`` against 5.79 V/us at ``ss_cold`` in CI,
+       and at commit fecdb74 with 6.07 V/us at ``ss_cold_3v0`` against
+       6.20 V/us at ``ss_cold``. CI runs it on every landing now.
 
 Findings of the review of the layout plan
 -----------------------------------------

@@ -29,7 +29,7 @@ The first `make` creates `.venv` and installs Gusla into it. It does so again wh
 
 ## Sign-off
 
-`make test` runs pytest, then `signoff run signoff/primitives.toml` and `signoff run signoff/opamp.toml`, and prints the list `signoff/pending` at the end of every run. It fails when pytest or either signoff run fails.
+`make test` runs pytest, then `signoff run signoff/primitives.toml`, `signoff run signoff/opamp.toml` and `signoff run signoff/opamp_crossings.toml`, and prints the list `signoff/pending` at the end of every run. It fails when pytest or any signoff run fails.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list `signoff/pending`, and signoff still exits with 0. SIGNOFF FAIL and SIGNOFF ERROR make `make test` fail.
 
@@ -174,7 +174,7 @@ print(point["vgs_v"], point["id_w_a_per_um"], point["gm_gds"])
 | `signoff run signoff/opamp.toml` | runs DRC, LVS and extraction on the op-amp's layout and its benches on the extracted netlist at the seven corners of the specification, holds them to its limits and plants its six faults |
 | `.venv/bin/gusla nodes` | prints the capacitance of each node of the wiring budget in `build/extracted/opamp.spice`, which `signoff extract signoff/opamp.toml opamp` writes, against its budget |
 | `.venv/bin/gusla report` | prints the worst value of each row over the corners of the last sign-off run, with the worst phase margin and the least swing |
-| `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows on the extracted layout at the crossings of the specification's ranges, outside CI |
+| `make crossings` | runs `signoff run signoff/opamp_crossings.toml`, the same rows on the extracted layout at the crossings of the specification's ranges, which `make test` runs too |
 | `make mc` | runs the offset bench on 300 mismatch samples outside CI and writes `doc/offset_mc.md` |
 | `make offset-budget` | puts 1 mV on each device's gate in turn, runs the offset bench at tt and prints each device's share of the offset sigma |
 | `make current-budget` | puts 1 mV on each device's gate in turn, runs the supply bench at ff_hot and the step bench at ss_cold and prints each device's and each group's share of the sigma of the supply current and the rising slew |
