@@ -637,3 +637,11 @@ a row names another run.
      - This table, where each later cover is entered as not built yet.
      - Covered. Cases 26, 28, 31, 32, 34, 36 and 37 enter their covers of
        release 0.4 as not built yet.
+   * - 39
+     - The guide gave no input range, named no network for its distortion
+       figure and left out the supply rejection at 3.0 V.
+     - low
+     - The guide states all three.
+     - The op-amp guide, sections The circuit, Distortion and Supply
+       rejection.
+     - Done.
